@@ -1,0 +1,224 @@
+#!/usr/bin/env python3
+"""Trim resistor in ngspice against the card formulas, with and without the xhigh restoration."""
+
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from leytherm.resistors import code_resistance, parse_trim_resistor, restore_xhigh  # noqa: E402
+
+# Every corner is swept over the whole range, whatever its own temperature
+TEMPERATURES = (-40, 27, 125)
+CODES = (0, 64, 127)
+TEST_CURRENT = 0.8e-6
+
+# RBOT is held at the core's eight-pnp emitter voltage at 0.8 uA (tt), so the tap
+# switches see their real source voltage and junction bias
+BOTTOM_VOLTAGE = {-40: 0.757, 27: 0.619, 125: 0.405}
+
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|no such command|unable to open|undefined parameter|aborted|timestep too small",
+    re.IGNORECASE | re.MULTILINE,
+)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def read_figures(text, names):
+    """Values of `name = number` lines for every name asked for. A name that is absent,
+    repeated with another value or not followed by a number raises ValueError."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*", line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        name, value = match.group(1).lower(), match.group(2)
+        if not re.fullmatch(NUMBER, value):
+            raise ValueError(f"{name} is not a number: {value!r}")
+        number = float(value)
+        if name in found and found[name] != number:
+            raise ValueError(f"{name} is printed twice with different values")
+        found[name] = number
+    missing = sorted(set(names) - set(found))
+    if missing:
+        raise ValueError(f"missing from the simulation output: {', '.join(missing[:5])}")
+    return found
+
+
+def res_corner(setting, header_text):
+    """Res corner of the run, from SIGNOFF_RES and the parameter file that the header loads."""
+    names = {"typ": "nom", "typical": "nom", "nom": "nom", "high": "high", "low": "low"}
+    loaded = set(re.findall(r"parameters_res_(\w+)\.spice", header_text))
+    if len(loaded) != 1 or not loaded <= set(names.values()):
+        raise ValueError(f"the header loads res parameters {sorted(loaded)}, expected one of nom, high, low")
+    corner = loaded.pop()
+    if setting and names.get(setting.lower()) != corner:
+        raise ValueError(f"SIGNOFF_RES={setting} disagrees with the header's parameters_res_{corner}")
+    return corner
+
+
+def rename_subckt(text, old, new):
+    pattern = re.compile(rf"^(\s*\.(?:subckt|ends)\s+){re.escape(old)}\b", re.IGNORECASE | re.MULTILINE)
+    renamed, count = pattern.subn(lambda match: match.group(1) + new, text)
+    if count == 0:
+        raise ValueError(f"no .subckt {old} to rename")
+    return renamed
+
+
+def temperature_tag(temp_c):
+    return f"m{-temp_c}" if temp_c < 0 else f"p{temp_c}"
+
+
+def port_nodes(ports):
+    nodes = []
+    for port in ports:
+        upper = port.upper()
+        if upper == "RTOP":
+            nodes.append("top")
+        elif upper == "RBOT":
+            nodes.append("bot")
+        elif upper == "VDD":
+            nodes.append("vdd")
+        elif upper == "VSS":
+            nodes.append("0")
+        elif re.fullmatch(r"TRIM[0-6]", upper):
+            nodes.append(upper.lower())
+        else:
+            raise ValueError(f"trim_resistor port {port} has no drive in this bench")
+    return nodes
+
+
+def switch_nodes(trim, code):
+    """Flattened names of the two nodes that the closed tap switch joins."""
+    names = []
+    for node in trim.switches[code]:
+        upper = node.upper()
+        if upper in ("RTOP", "RBOT"):
+            names.append("top" if upper == "RTOP" else "bot")
+        elif node in trim.ports:
+            raise ValueError(f"tap switch of code {code} sits on port {node}")
+        else:
+            names.append(f"xdut.{node}".lower())
+    return names
+
+
+def build_deck(trim, header, netlist, subckt, label, temperatures, vdd):
+    """One instance, stepped through codes and temperatures in .control.
+
+    Each deck holds a single instance, because ngspice's set-up time for the kit's
+    transistors grows faster than their count (plain ngspice took 34 s for one
+    trim_resistor and 126 s for two).
+    """
+    lines = [
+        "Leytherm trim resistor against the card formulas",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vdd vdd 0 dc {vdd}",
+        f"vbot bot 0 dc {BOTTOM_VOLTAGE[27]}",
+        f"itest 0 top dc {TEST_CURRENT}",
+        *(f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(7)),
+        f"xdut {' '.join(port_nodes(trim.ports))} {subckt}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=10",
+    ]
+    for temp in temperatures:
+        lines += [f"option temp={temp}", f"alter vbot dc = {BOTTOM_VOLTAGE[temp]}"]
+        for code in CODES:
+            name = f"{label}_{temperature_tag(temp)}_{code}"
+            first, second = switch_nodes(trim, code)
+            lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(7)]
+            lines += [
+                "op",
+                f"let {name} = (v(top) - v(bot)) / {TEST_CURRENT}",
+                f"let switch_{name} = abs(v({first}) - v({second})) / {TEST_CURRENT}",
+                f"let leak_{name} = 1 - i(vbot) / {TEST_CURRENT}",
+                f"print {name} switch_{name} leak_{name}",
+            ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def simulate(deck_text, work, stem):
+    deck = work / f"{stem}.sp"
+    deck.write_text(deck_text)
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (work / f"{stem}.log").write_text(log)
+    if run.returncode != 0 or FAILURE.search(log):
+        sys.exit(f"resistor bench: ngspice failed with code {run.returncode}, see {work / stem}.log")
+    return log
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        work = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        process = os.environ["SIGNOFF_PROCESS"]
+    except KeyError as missing:
+        sys.exit(f"resistor bench: {missing} is not set")
+    corner = res_corner(os.environ.get("SIGNOFF_RES"), Path(header).read_text())
+
+    netlist_text = Path(netlist).read_text()
+    trim = parse_trim_resistor(netlist_text)
+
+    log = simulate(build_deck(trim, header, netlist, trim.name, "unrestored", TEMPERATURES, vdd), work, "unrestored")
+    for temp in TEMPERATURES:
+        tag = temperature_tag(temp)
+        subckt = f"{trim.name}_{tag}"
+        restored = work / f"trim_resistor_{tag}.spice"
+        restored.write_text(rename_subckt(restore_xhigh(netlist_text, temp, corner), trim.name, subckt))
+        log += simulate(build_deck(trim, header, restored, subckt, "restored", [temp], vdd), work, f"restored_{tag}")
+
+    names = []
+    for temp in TEMPERATURES:
+        for label in ("restored", "unrestored"):
+            for code in CODES:
+                key = f"{label}_{temperature_tag(temp)}_{code}"
+                names += [key, f"switch_{key}", f"leak_{key}"]
+    figures = read_figures(log, names)
+
+    # Compare with the formula
+    errors = {"restored": [], "unrestored": []}
+    end_errors = []
+    switch_shares = []
+    leaks = []
+    rows = []
+    for temp in TEMPERATURES:
+        for code in CODES:
+            formula = code_resistance(trim, code, temp, corner, process)
+            for label in errors:
+                key = f"{label}_{temperature_tag(temp)}_{code}"
+                simulated = figures[key]
+                switch = figures[f"switch_{key}"]
+                error = simulated / (formula + switch) - 1.0
+                errors[label].append(abs(error))
+                if label == "restored" and code == 127:
+                    end_errors.append(abs(error))
+                switch_shares.append(switch / simulated)
+                leaks.append(figures[f"leak_{key}"])
+                rows.append([label, temp, code, simulated, switch, formula, error, figures[f"leak_{key}"]])
+    with open(work / "resistor_points.csv", "w", newline="") as table:
+        writer = csv.writer(table)
+        writer.writerow(["netlist", "temp_c", "code", "ngspice_ohm", "switch_ohm", "formula_ohm", "error", "lost_current"])
+        writer.writerows(rows)
+
+    print(f"r_error_max_pct = {100 * max(errors['restored']):.4f}")
+    print(f"r_error_unrestored_max_pct = {100 * max(errors['unrestored']):.4f}")
+    print(f"r_nominal_kohm = {figures['restored_p27_64'] / 1e3:.4f}")
+    print(f"r_error_code127_max_pct = {100 * max(end_errors):.4f}")
+    print(f"r_switch_max_pct = {100 * max(switch_shares):.4f}")
+    print(f"current_lost_max_pct = {100 * max(leaks):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,1 @@
+"""Leytherm resistor, trim and conversion procedures."""

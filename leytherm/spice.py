@@ -1,0 +1,140 @@
+"""Running ngspice from a command bench and reading the figures it prints."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"(^|\s)(error|fatal|simulation interrupted|failed!)", re.IGNORECASE)
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def parse_figures(text, names):
+    """Return {name: value} for each of names printed as 'name = number'; raise if one is missing."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            values[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise RuntimeError("ngspice printed no value for " + ", ".join(missing))
+    return values
+
+
+def signoff_environment():
+    """Corner header, cell netlist and work folder given by signoff to a command bench."""
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise RuntimeError(f"not run by signoff: {missing} is not set") from None
+    for path in (header, netlist):
+        if not path.is_file():
+            raise RuntimeError(f"{path} does not exist")
+    return header, netlist, workdir
+
+
+def run(deck_text, workdir, name, names, minutes=20):
+    """Write deck_text to workdir/name.sp, run ngspice on it and return the named figures."""
+    workdir = Path(workdir)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)],
+        cwd=workdir,
+        capture_output=True,
+        text=True,
+        timeout=60 * minutes,
+    )
+    log = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited {result.returncode} on {deck}")
+    errors = [line for line in log.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
+    if errors:
+        raise RuntimeError(f"ngspice reported on {deck}: {errors[0].strip()}")
+    return parse_figures(log, names)
+
+
+def bits(code):
+    """TRIM0..TRIM6 levels (0 or 1) of a code, TRIM0 first."""
+    if not isinstance(code, int) or not 0 <= code <= 127:
+        raise ValueError(f"trim code must be an integer 0..127, got {code!r}")
+    return [(code >> bit) & 1 for bit in range(7)]
+
+
+def inline_includes(text):
+    """Replace '.include cells/...' and '.include benches/...' by the file, as signoff does for decks."""
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"^\.include\s+((cells|benches)/\S+)\s*$", line)
+        if match:
+            lines.append(inline_includes((ROOT / match.group(1)).read_text()))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+class Session:
+    """One ngspice process in pipe mode, so a bench can simulate, decide and simulate again
+    without paying the netlist expansion each time."""
+
+    def __init__(self, deck_text, workdir, name):
+        self.workdir = Path(workdir)
+        self.deck = self.workdir / f"{name}.sp"
+        self.deck.write_text(deck_text)
+        self.log = open(self.workdir / f"{name}.log", "w")
+        self.count = 0
+        self.process = subprocess.Popen(
+            ["ngspice", "-p", str(self.deck)],
+            cwd=self.workdir,
+            stdin=subprocess.PIPE,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            bufsize=1,
+        )
+        self.command("set num_threads=1")
+
+    def command(self, text):
+        """Send control lines and return what ngspice printed; raise on an ngspice error."""
+        self.count += 1
+        sentinel = f"LEYTHERM_DONE_{self.count}"
+        self.process.stdin.write(f"{text}\necho {sentinel}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == sentinel:
+                break
+            lines.append(line)
+        else:
+            raise RuntimeError(f"ngspice stopped during: {text.splitlines()[0]}")
+        output = "".join(lines)
+        errors = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
+        if errors:
+            raise RuntimeError(f"ngspice reported on {self.deck.name}: {errors[0].strip()}")
+        return output
+
+    def figures(self, text, names):
+        return parse_figures(self.command(text), names)
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

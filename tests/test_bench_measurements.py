@@ -1,0 +1,375 @@
+import cmath
+import dataclasses
+import functools
+import importlib.util
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from leytherm import spice
+from leytherm.part import whole_circuit
+from leytherm.resistors import parse_trim_resistor
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+core_loop = load_bench("core_loop")
+trim_ladder = load_bench("trim_ladder")
+resistor = load_bench("resistor")
+trim_error = load_bench("trim_error")
+
+OPEN_LOOP_CORE = (CASES / "open_loop_core.spice").read_text()
+SYNTHETIC_TRIM = (CASES / "synthetic_trim_resistor.spice").read_text()
+
+
+# core loop: breaking PBIAS
+
+def test_split_core_moves_pbias_drains():
+    opened, moved = core_loop.split_core(OPEN_LOOP_CORE)
+    lines = opened.splitlines()
+    assert moved == 3
+    assert lines[0] == ".subckt ptat_core_open VDD VSS PBIAS PCAS RTOP RBOT LOOP"
+    assert lines[-1] == ".ends ptat_core_open"
+
+    # drains move, gates stay
+    assert "XMAN LOOP E1 TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=10 ad=69.6 as=69.6 pd=480.58 ps=480.58" in lines
+    assert "xmloc LOOP DA MLO_2 VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58" in lines
+    assert "XMS1 LOOP SX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42" in lines
+    assert "XMP1 D1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58" in lines
+    assert "+ ad=1.74 as=1.74 pd=12.58 ps=12.58" in lines
+    assert not any(line.split()[1].upper() == "PBIAS" for line in lines[1:-1] if line.startswith(("X", "x")))
+
+    # neighbouring subcircuits are left out
+    assert "XSPARE" not in opened
+    assert "XMT" not in opened
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    OPEN_LOOP_CORE.replace(".subckt ptat_core VDD", ".subckt core VDD").replace(".ends ptat_core\n", ".ends core\n"),
+    OPEN_LOOP_CORE.replace("VSS PBIAS PCAS RTOP", "VSS BIAS PCAS RTOP"),
+    OPEN_LOOP_CORE.replace("XMAN PBIAS", "XMAN DB").replace("XMS1 PBIAS", "XMS1 DS"),
+])
+def test_split_core_refuses(text):
+    with pytest.raises(RuntimeError):
+        core_loop.split_core(text)
+
+
+# core loop: Tian's method on a synthetic loop
+#
+# The amplifier drives LOOP with transconductance gm/(1 + jf/f2) and output
+# conductance gm/gain, and PBIAS carries the gate capacitance that puts the
+# first pole at f1. The return ratio is then gain/((1 + jf/f1)(1 + jf/f2)).
+
+def loop_deck_lines():
+    return core_loop.loop_deck("header.spice", "cells.spice", ".subckt ptat_core_open\n.ends", 1.8).splitlines()
+
+
+@functools.cache
+def tian_expression():
+    formulas = [line for line in loop_deck_lines() if line.startswith("let loop_gain = ")]
+    assert len(formulas) == 1
+    formula = formulas[0].removeprefix("let loop_gain = ")
+    return re.sub(r"ac([12])\.([iv])\((\w+)\)", r"ac\1_\2_\3", formula)
+
+
+def test_probe_orientation():
+    # the synthetic loop below injects the voltage between LOOP (+) and PBIAS, and the current into LOOP
+    lines = loop_deck_lines()
+    assert "xdut vdd 0 pbias pcas rtop rbot loop ptat_core_open" in lines
+    assert "vprobe loop pbias dc 0 ac 1" in lines
+    assert "iprobe 0 loop dc 0 ac 0" in lines
+    assert lines.index("alter vprobe ac = 0") < lines.index("alter iprobe ac = 1")
+
+
+def probe_response(gain, f1, f2, freq):
+    gm = 1e-5
+    output = gm / gain
+    forward = gm if f2 is None else gm / (1 + 1j * freq / f2)
+    load = 1j * freq / f1 * output
+    total = forward + output + load
+
+    # voltage injection, then current injection
+    values = {}
+    for run, (source_v, source_i) in (("ac1", (1, 0)), ("ac2", (0, 1))):
+        pbias = (source_i - output * source_v) / total
+        values[f"{run}_v_loop"] = pbias + source_v
+        values[f"{run}_i_vprobe"] = load * pbias
+    return values
+
+
+def measured_loop(gain, f1, f2, freq):
+    return eval(tian_expression(), {"__builtins__": {}}, probe_response(gain, f1, f2, freq))
+
+
+def analytic_loop(gain, f1, f2, freq):
+    second = 1 if f2 is None else 1 + 1j * freq / f2
+    return gain / ((1 + 1j * freq / f1) * second)
+
+
+def analytic_margin(gain, f1, f2):
+    if f2 is None:
+        unity = f1 * math.sqrt(gain**2 - 1)
+        return 180 - math.degrees(math.atan(unity / f1)), unity
+    # (1 + x/f1^2)(1 + x/f2^2) = gain^2 with x = f^2
+    a = 1 / (f1 * f2) ** 2
+    b = 1 / f1**2 + 1 / f2**2
+    c = 1 - gain**2
+    unity = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    return 180 - math.degrees(math.atan(unity / f1) + math.atan(unity / f2)), unity
+
+
+def loop_figures(gain, f1, f2):
+    """What the deck's meas and echo lines print, from the Tian formula on the sweep range."""
+    low, high = 10.0, 100e6
+    start = measured_loop(gain, f1, f2, low)
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if abs(measured_loop(gain, f1, f2, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return {
+        "copy_ua": 0.8,
+        "dc_gain_db": 20 * math.log10(abs(start)),
+        "dc_phase_deg": math.degrees(cmath.phase(start)),
+        "unity_hz": low,
+        "unity_phase_deg": math.degrees(cmath.phase(measured_loop(gain, f1, f2, low))),
+    }
+
+
+LOOPS = [(1000, 1e3, None), (1000, 1e3, 2e6), (300, 10e3, 1e6), (3000, 100, 50e3)]
+
+
+@pytest.mark.parametrize("gain, f1, f2", LOOPS)
+@pytest.mark.parametrize("freq", [10, 3.3e3, 1e6, 47e6])
+def test_tian_formula_gives_return_ratio(gain, f1, f2, freq):
+    measured = measured_loop(gain, f1, f2, freq)
+    assert measured == pytest.approx(analytic_loop(gain, f1, f2, freq), rel=1e-9)
+
+
+@pytest.mark.parametrize("gain, f1, f2", LOOPS)
+def test_margin_known_answer(gain, f1, f2):
+    phase_margin, unity_khz = core_loop.margin(loop_figures(gain, f1, f2))
+    expected_margin, expected_unity = analytic_margin(gain, f1, f2)
+    assert phase_margin == pytest.approx(expected_margin, abs=1e-6)
+    assert unity_khz == pytest.approx(expected_unity / 1e3, rel=1e-6)
+
+
+def test_margin_single_pole_and_two_pole():
+    single, _ = core_loop.margin(loop_figures(1000, 1e3, None))
+    double, _ = core_loop.margin(loop_figures(1000, 1e3, 2e6))
+    assert single == pytest.approx(90.057, abs=1e-3)
+    assert 20 < double < single - 20
+
+
+GOOD_LOOP = {"copy_ua": 0.8, "dc_gain_db": 60.0, "dc_phase_deg": -0.6, "unity_hz": 1e6, "unity_phase_deg": -117.0}
+
+
+def test_margin_refuses_loop_below_unity():
+    figures = loop_figures(0.8, 1e3, 1e6)
+    with pytest.raises(RuntimeError):
+        core_loop.margin(figures)
+
+
+@pytest.mark.parametrize("edit", [
+    {"unity_hz": math.nan},
+    {"unity_hz": math.inf},
+    {"unity_hz": 0.0},
+    {"unity_hz": -1.0},
+    {"dc_gain_db": 6.0},
+    {"dc_phase_deg": 180.0},
+    {"dc_phase_deg": -179.0},
+    {"copy_ua": 0.05},
+    {"copy_ua": 8.0},
+])
+def test_margin_refuses(edit):
+    with pytest.raises(RuntimeError):
+        core_loop.margin({**GOOD_LOOP, **edit})
+
+
+@pytest.mark.parametrize("name", sorted(GOOD_LOOP))
+def test_margin_missing_figure_fails(name):
+    figures = {key: value for key, value in GOOD_LOOP.items() if key != name}
+    with pytest.raises(KeyError):
+        core_loop.margin(figures)
+
+
+# trim ladder
+
+def geometric(ratio, bumps=()):
+    """Rate per code growing by ratio each step, with the step above each code in bumps replaced."""
+    rate = [1.0]
+    for code in range(127):
+        rate.append(rate[-1] * dict(bumps).get(code, ratio))
+    return rate
+
+
+def test_ladder_known_answer():
+    source = [1e-6 * 1.005**code for code in range(128)]
+    sink = [3 * current for current in source]
+    rate = trim_ladder.ladder(source, sink)
+    assert len(rate) == 128
+    assert rate[0] == pytest.approx(0.75e-6, rel=1e-12)
+    assert rate[127] == pytest.approx(0.75e-6 * 1.005**127, rel=1e-12)
+    assert trim_ladder.ladder(sink, source) == pytest.approx(rate, rel=1e-12)
+
+
+@pytest.mark.parametrize("code", [0, 64, 127])
+@pytest.mark.parametrize("bad", [0.0, -1e-7, math.nan])
+@pytest.mark.parametrize("side", ["source", "sink"])
+def test_ladder_refuses_current(code, bad, side):
+    currents = {"source": [1e-6] * 128, "sink": [2e-6] * 128}
+    currents[side][code] = bad
+    with pytest.raises(RuntimeError):
+        trim_ladder.ladder(currents["source"], currents["sink"])
+
+
+def test_ladder_missing_code_fails():
+    with pytest.raises((RuntimeError, IndexError)):
+        trim_ladder.ladder([1e-6] * 127, [1e-6] * 127)
+
+
+def test_figures_geometric_ladder():
+    result = trim_ladder.figures(geometric(1.005))
+    assert result["step_max_pct"] == pytest.approx(0.5, rel=1e-9)
+    assert result["range_up_pct"] == pytest.approx((1.005**63 - 1) * 100, rel=1e-9)
+    assert result["range_down_pct"] == pytest.approx((1 - 1.005**-64) * 100, rel=1e-9)
+
+
+def test_figures_rising_with_one_large_step():
+    result = trim_ladder.figures(geometric(1.005, {40: 1.012}))
+    assert result["step_max_code"] == 40
+    assert result["step_max_pct"] == pytest.approx(1.2, rel=1e-9)
+    assert result["range_up_pct"] == pytest.approx((1.005**63 - 1) * 100, rel=1e-9)
+    assert result["range_down_pct"] == pytest.approx((1 - 1 / (1.005**63 * 1.012)) * 100, rel=1e-9)
+
+
+def test_figures_falling_with_one_large_step():
+    result = trim_ladder.figures(geometric(1 / 1.005, {90: 1 / 1.012}))
+    assert result["step_max_code"] == 90
+    assert result["step_max_pct"] == pytest.approx((1 - 1 / 1.012) * 100, rel=1e-9)
+    assert result["range_up_pct"] == pytest.approx((1 / (1.005**62 * 1.012) - 1) * 100, rel=1e-9)
+    assert result["range_down_pct"] == pytest.approx((1 - 1.005**64) * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("low_code, high_code", [(20, 100), (100, 20)])
+@pytest.mark.parametrize("direction", [1, -1])
+def test_figures_picks_largest_step_in_either_order(low_code, high_code, direction):
+    bumps = {low_code: 1.009**direction, high_code: 1.011**direction}
+    result = trim_ladder.figures(geometric(1.005**direction, bumps))
+    assert result["step_max_code"] == high_code
+    assert result["step_max_pct"] == pytest.approx(abs(1.011**direction - 1) * 100, rel=1e-9)
+
+
+@pytest.mark.parametrize("rate", [geometric(1.005)[:127], geometric(1.005)[1:], [], geometric(1.005) + [2.0]])
+def test_figures_refuse_wrong_length(rate):
+    with pytest.raises(RuntimeError):
+        trim_ladder.figures(rate)
+
+
+# resistor bench helpers
+
+@pytest.mark.parametrize("temp_c, tag", [(-40, "m40"), (0, "p0"), (27, "p27"), (125, "p125")])
+def test_temperature_tag(temp_c, tag):
+    assert resistor.temperature_tag(temp_c) == tag
+
+
+@pytest.mark.parametrize("bad", ["27", None])
+def test_temperature_tag_refuses(bad):
+    with pytest.raises(TypeError):
+        resistor.temperature_tag(bad)
+
+
+@pytest.mark.parametrize("code", [0, 64, 127])
+def test_switch_nodes(code):
+    trim = parse_trim_resistor(SYNTHETIC_TRIM)
+    assert sorted(resistor.switch_nodes(trim, code)) == ["bot", f"xdut.tap{code}"]
+
+
+def test_switch_nodes_top_and_inner_node():
+    trim = parse_trim_resistor(SYNTHETIC_TRIM)
+    trim = dataclasses.replace(trim, switches={**trim.switches, 5: ("RTOP", "Tap5")})
+    assert resistor.switch_nodes(trim, 5) == ["top", "xdut.tap5"]
+
+
+@pytest.mark.parametrize("pair", [("VDD", "tap64"), ("tap64", "TRIM3")])
+def test_switch_nodes_refuse_port(pair):
+    trim = parse_trim_resistor(SYNTHETIC_TRIM)
+    trim = dataclasses.replace(trim, switches={**trim.switches, 64: pair})
+    with pytest.raises(ValueError):
+        resistor.switch_nodes(trim, 64)
+
+
+def test_switch_nodes_unknown_code_fails():
+    trim = parse_trim_resistor(SYNTHETIC_TRIM)
+    with pytest.raises(KeyError):
+        resistor.switch_nodes(trim, 128)
+
+
+def test_read_figures_repeat_and_case():
+    log = "Restored_P27_64 = 6.7e4\nrestored_p27_64 = 6.7e+04\n"
+    assert resistor.read_figures(log, ["restored_p27_64"]) == {"restored_p27_64": pytest.approx(67000)}
+
+
+# whole-circuit deck
+
+def test_whole_circuit_deck():
+    deck = whole_circuit("/corner/header.spice", "/corner/cells.spice")
+    lines = deck.splitlines()
+    harness = spice.inline_includes((ROOT / "benches" / "harness.spice").read_text())
+    assert lines[0] == "Leytherm whole circuit"
+    assert ".include /corner/header.spice" in lines
+    assert ".include /corner/cells.spice" in lines
+    assert ".param code=64 vstart=1 tramp=1n" in lines
+    assert ".ic v(xleytherm.vc)=0.6" in lines
+    assert lines[-1] == ".end"
+
+    # cells and harness inlined, code set ahead of the harness
+    assert not any(line.startswith((".include cells/", ".include benches/")) for line in lines)
+    assert re.search(r"^\.subckt leytherm\b", deck, re.MULTILINE | re.IGNORECASE)
+    assert harness.strip() in deck
+    assert "xleytherm vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 out leytherm" in lines
+    assert lines.index(".param code=64 vstart=1 tramp=1n") < lines.index(harness.splitlines()[0])
+
+
+# trim error count
+
+@pytest.mark.parametrize("rate_hz, expected", [(500e3, 10000), (250e3, 5000), (500_040, 10001), (499_960, 9999)])
+def test_count_known_answer(rate_hz, expected):
+    assert trim_error.count(rate_hz) == expected
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, None, "500e3"])
+def test_count_refuses(bad):
+    with pytest.raises((ValueError, OverflowError, TypeError)):
+        trim_error.count(bad)
+
+
+def test_implausible_finds_false_points_in_a_row():
+    ladder_bench = load_bench("trim_ladder")
+    source = [0.58e-6 * 1.005**code for code in range(128)]
+    sink = list(source)
+    for code in (3, 124, 126, 127):
+        source[code], sink[code] = 7.07e-6, 8.06e-6
+    assert ladder_bench.implausible(source, sink) == [3, 124, 126, 127]
+    assert ladder_bench.implausible(sink, source) == [3, 124, 126, 127]
+
+
+def test_implausible_accepts_a_smooth_ladder_and_flags_garbage():
+    ladder_bench = load_bench("trim_ladder")
+    source = [0.58e-6 * 1.005**code for code in range(128)]
+    assert ladder_bench.implausible(source, source) == []
+    source[40] = float("nan")
+    source[41] = -1e-7
+    assert ladder_bench.implausible(source, list(source)) == [40, 41]

@@ -1,0 +1,76 @@
+# Design notes
+
+Failures met while building the first transistor-level cut, each with its cause and the fix or the state it was left in.
+
+## Whole-circuit operating point does not converge
+
+The first osc run at tt started from an operating point. ngspice reported that dynamic gmin stepping, true gmin stepping and source stepping had all failed, and fell back to a transient operating point. The core came out of it nearly off, VC crept up at about 2 mV/us and OUT did not toggle within 16 us. The cause is the multiple solutions of the self-biased core together with the latch and res_xhigh_po's behavioural body, which on its own also settled once on a false solution of about 3.5e9 V.
+
+Every whole-circuit bench now starts from all nodes at zero (`uic`) with VDD ramped over 1 us, as a real part powers up. Block benches that need an operating point (core_op, trim_switch) give nodesets that follow the corner's supply.
+
+## Netlist expansion time in plain ngspice
+
+A whole-circuit run in plain ngspice spent 48 s in "Subckt and Param expansion" before simulating. A test with 200 and 800 bare nfet_01v8 instances took 1.1 s and 13.8 s, so without a start-up file the cost grows with the square of the number of kit devices, and the 1262 MOS devices of the trim decoder dominate it. With `set ngbehavior=hsa` and `set ng_nomodcheck`, as in the start-up file that signoff writes for every run, the 800-device test takes 2.6 s. Scratch runs outside signoff must use the same start-up file.
+
+Benches that simulate the whole circuit several times (trim_error, trim_ladder) still keep one ngspice process in pipe mode and change the code, the integrator and the temperature with `alter` and `option temp`, so each netlist is expanded once a corner.
+
+## Native follower size without a model
+
+The steering's dump follower was first drawn as nfet_03v3_nvt w=4 l=1. The kit has no bin for that size (its bins stop at L = 0.908 um below W = 10 um), and ngspice stopped. It is now w=4 l=0.9.
+
+## Steering sink in triode
+
+The first steering netlist gave a sink current 9% below the source at tt and 11% at ss_cold. The sink device's drain sat at 0.1 V, inside the 4 kT/q that a weakly inverted device needs, because the NCAS diode was too strong for a regular-threshold cascode. The cascode is now nfet_01v8_lvt and the bias diode is cascoded the same way (wide-swing), so the bias device sees the sink's VDS. Source and sink now agree within 0.4% at all three corners.
+
+## Core operating point on a false solution
+
+ptat_core with the trim resistor, solved as an operating point, settled with res_xhigh_po's node at about 3.5e9 V. The behavioural body of res_xhigh_po has no guard against the trivial solution. core_op and trim_switch give nodesets for the emitter, RTOP and RBOT nodes that follow the corner's supply, and the self-biased core's "off" solution at ss_cold (its NMOS gate node floating high) is avoided the same way. Start-up from zero with a VDD ramp needs no nodeset and starts every time.
+
+## First core: supply, matching and headroom
+
+The first core (NMOS pair w=200 l=8 on the pnps, pfet_01v8_lvt w=20 l=2 mirror with a self-cascode on the 1x side) gave 0.800 uA at code 64 at tt and started at every corner, but:
+
+- its current moved 3.7% (tt), 7.1% (ss_cold) and 2.0% (ff_hot) over VDD 1.62 to 1.98 V against a 0.2% budget. Cascoding both the mirror and the NMOS pair brought an ideal test copy to 0.17%, but the NMOS pair cannot be cascoded at ss_cold, where only 0.177 V lies between PBIAS and RTOP;
+- a 24-seed mismatch run gave 4.6% sigma of core current. The lvt unit runs in weak inversion, where 1.77 mV of VSG sigma (lvt pfets mismatch at about 10.9 mV um here) is 5% of current, and its copies then drift as 1/T, which one trim cannot remove;
+- MP1 carried 10% less than MP2 at ss_cold (VSD 0.21 V against 0.66 V), 3% at tt.
+
+The core was redesigned as the plan allows for the headroom rule: an error amplifier (NMOS lvt pair, 2400 um2 a side, resistor tail) holds the 1x emitter and RTOP equal and drives cascoded PMOS sources. The unit became two pfet_01v8_lvt w=6 l=20 in series with a w=10 l=1 cascode at PCAS, in strong inversion. Regular pfet_01v8 needed 1.33 to 1.41 V of VSG at ss_cold, which leaves no room under the cascode at 1.62 V. core_op gives a supply change of 0.028% (tt), 0.058% (ss_cold) and 0.079% (ff_hot), and the smallest saturation margin is 97 mV at ss_cold. Sixty mismatch copies at tt gave 0.178 mV of amplifier offset sigma (target about 0.15 mV) and 0.35% sigma between a copy and the core's unit (budget 0.3%). A 3200 um2 pair would reach 0.15 mV but takes the ss_cold phase margin down to 44 degrees.
+
+## Error-amplifier core: design failures
+
+- The units were in triode (margin -420 mV) with PCAS from a w=1 l=4 diode. PCAS now comes from four w=1 l=20 devices in series, which run at a quarter of the units' current density.
+- An operating point with both input devices and the tail in triode and PBIAS near 0.1 V exists. Benches give nodesets near the real point, and ramps from zero settle on the right state.
+- With an NMOS tail copied from the core, the amplifier's slew followed the core current, and settling after the start-up overshoot missed by 20 to 90%. A res_high_po tail, whose current does not depend on the core, brought it to 0.5 to 9%. Start-up still misses the 1% row at ss_cold and at tt, -40 C.
+- Released too early, start-up leaves the core stuck near 0.2 to 0.4 uA at 125 C, where leakage is comparable to the core current. A 0.8 pF capacitor on the start-up sense node keeps the release late.
+
+## Trim switch junction leakage at 125 C
+
+At ff_hot the 128 tap transmission gates (nfet_01v8_lvt w=72 and pfet_01v8_lvt w=8, sized for 0.135% of R at ss_cold) leak 10.6 to 18.7% of the core current into the substrate through their junction sidewalls, which moves the core current about 3% (12 C at 125 C). No single size meets both the 0.15% resistance share and the 0.05% leakage rule.
+
+The core now carries always-off dummy switches on the 1x emitter, one nfet and one pfet with the width and finger count of all 128 gates, so both pnps lose about the same current and dVBE stays kT/q ln 8. A single device with the summed ad and pd first leaked 48% too much (284 nA against 192 nA), because it lost the model's split between gate-edge and field-edge sidewall. Scaling w and nf by 128 gives 198 nA against 192 nA. At ff_hot and code 64 the core current is now 0.54% above a copy with the switch junctions removed (about 2 C), against 8.7% without the dummies. Sharing the RBOT-side diffusion of neighbouring switches in layout would halve the leakage that remains.
+
+## Comparator main output lag
+
+With M5 and M6 on Vg as in the reference circuit, the main inverter's gain near the threshold is about 60 and its output lagged the VC crossing by 91 to 165 ns on the real ramp: the long triode M6 and M8 degenerate the input devices down to about 3 uS. Self-gating one of the four units gave a gain of 0.4 to 1.5 and let VGL drift 4 to 8 mV along the ramp through the M5/M6 gate capacitance (15 to 25 mV of crossing shift). Every unit now has M5 (L side) or M6 (H side) on its own output, which drops the gain to about 0.3 and keeps the DC threshold exact, because every unit still matches the replica at the crossing.
+
+## Comparator second stage
+
+A single OTA comparing the main output with Vg took 64 ns, since it integrated over a whole output swing. A common-source stage after it, biased at its balance point, brought the typical L delay to 5 to 8 ns. On the block bench the crossing error still ran from -53 mV (ff_hot) to +12 mV (ss_cold) and the delay from -32 to +90 ns over the corners and supply.
+
+## Comparator offset
+
+Eight mismatch seeds gave the first comparator a threshold sigma of 27 mV at VL and 45 mV at VH for the whole chain up to the latch (12 mV for the main inverter alone), against 1.7 mV. The native followers put the inverter inputs at 0.56 to 0.93 V (VL) and 0.91 to 1.29 V (VH), so every device in the stack is strongly on and the inputs are heavily degenerated. The current is then set by the Vg-gated devices, whose mismatch reaches the input about three times larger, and the main stage's gain of 0.4 divides the second stage's offset into it. The Vg-gated M6 also couples the ramp into VGL (5 mV over 250 ns), which fired the VL edge about 30 ns early at tt.
+
+A second pass replaced the first stage with a replica and main pair on a shared PTAT tail with diode loads, followed by a resistor-loaded pair, a gain-limited amplifier (400 kOhm from its output to its mirror node) and a common-source stage. It reached 18.9 mV and 8.2 mV of sigma (ten seeds), 33 to 42 ns of delay at every corner and about 1 mV of crossing change over the supply. It was not adopted: it is no longer a threshold-compensated inverter, which is the comparator this macro is specified to use. The first cut stays in the design with its figures pending, and its stage chain is kept as a reference for the next pass.
+
+## Unit current source and the comparator
+
+The comparator's bias units were first the core's old unit (pfet_01v8_lvt w=20 l=2). After the core moved to the stacked strong-inversion unit, those devices saw a PBIAS meant for a W/L 66 times smaller. Every PBIAS device in the comparator is now the stacked unit. The stacked unit needs about 0.4 V across it, so the VL-side tails of the second pass left saturation at 1.62 V and its supply figures got worse.
+
+## Follower bias from the wrong side
+
+The native source followers were first loaded by PMOS copies of PBIAS, which pulled their outputs to VDD, since a source follower needs a sink. Each follower now sinks an NMOS copy fed from an NMOS diode.
+
+## Tian probe with alterparam
+
+In replica_loop, `alterparam` between the two AC runs of Tian's method left the injection magnitudes unchanged, so the combination gave exactly -1. `alter @source[acmag]` works; the combination was checked on a test loop with a known gain of 18.2.
