@@ -19,7 +19,8 @@ let vhalf = 0.5*vfull
 let vr_start = -1
 let t1 = -1
 let t3 = -1
-meas tran vr_start find v(xleytherm.rtop,xleytherm.rbot) at=30u
+let vr = v(xleytherm.rtop) - v(xleytherm.rbot)
+meas tran vr_start find vr at=30u
 meas tran t1 when v(out)=$&vhalf rise=1 from=30u
 meas tran t3 when v(out)=$&vhalf rise=3 from=30u
 
@@ -29,7 +30,8 @@ run
 let vr_final = -1
 let r1 = -1
 let r3 = -1
-meas tran vr_final find v(xleytherm.rtop,xleytherm.rbot) at=40u
+let vr = v(xleytherm.rtop) - v(xleytherm.rbot)
+meas tran vr_final find vr at=40u
 meas tran r1 when v(out)=$&vhalf rise=1 from=30u
 meas tran r3 when v(out)=$&vhalf rise=3 from=30u
 

@@ -4,7 +4,7 @@ from . import spice
 
 NOMINAL = 64
 INTEGRATOR_UNITS = 8
-TRAN = "tran 20n 16u"
+TRAN = "tran 10n 16u"
 
 RATE = """let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull

@@ -61,7 +61,11 @@ A single OTA comparing the main output with Vg took 64 ns, since it integrated o
 
 Eight mismatch seeds gave the first comparator a threshold sigma of 27 mV at VL and 45 mV at VH for the whole chain up to the latch (12 mV for the main inverter alone), against 1.7 mV. The native followers put the inverter inputs at 0.56 to 0.93 V (VL) and 0.91 to 1.29 V (VH), so every device in the stack is strongly on and the inputs are heavily degenerated. The current is then set by the Vg-gated devices, whose mismatch reaches the input about three times larger, and the main stage's gain of 0.4 divides the second stage's offset into it. The Vg-gated M6 also couples the ramp into VGL (5 mV over 250 ns), which fired the VL edge about 30 ns early at tt.
 
-A second pass replaced the first stage with a replica and main pair on a shared PTAT tail with diode loads, followed by a resistor-loaded pair, a gain-limited amplifier (400 kOhm from its output to its mirror node) and a common-source stage. It reached 18.9 mV and 8.2 mV of sigma (ten seeds), 33 to 42 ns of delay at every corner and about 1 mV of crossing change over the supply. It was not adopted: it is no longer a threshold-compensated inverter, which is the comparator this macro is specified to use. The first cut stays in the design with its figures pending, and its stage chain is kept as a reference for the next pass.
+A second pass replaced the first stage with a replica and main pair on a shared PTAT tail with diode loads, followed by a resistor-loaded pair, a gain-limited amplifier (400 kOhm from its output to its mirror node) and a common-source stage. It reached 18.9 mV and 8.2 mV of sigma (ten seeds), 33 to 42 ns of delay at every corner and about 1 mV of crossing change over the supply. It was not adopted: it is no longer a threshold-compensated inverter, which is the comparator this macro is specified to use.
+
+A third pass kept the threshold-compensated inverter (M5 and M6 on Vg as in the reference circuit, one VC follower per threshold, an identical W1 L1 diode load on replica and main units to bound the main output's swing, the second pass's stage chain behind it). Ten seeds gave 9.8 mV (VL) and 7.7 mV (VH) of sigma, of which the follower pairs alone contribute 2.8 and 3.5 mV, with 22 to 43 ns of delay, about 3 mV of crossing shift over the supply and 20 uA of current, which would take the macro past the 36 uW power row. The VH replica cannot be put near a rail because the native follower moves vhf from 0.91 to 1.29 V over the corners. It was not adopted either.
+
+The first cut stays in the design: in the whole circuit at tt and 1.8 V it crosses within 1.2 mV of each tap with about 3 ns of delay and keeps the macro inside its power row, but its crossings move 15 mV (VL) and 23 mV (VH) over 1.62 to 1.98 V, and its offset sigma is far over budget. These three passes are the recorded attempts behind the comparator rows that stay open. The followers' own mismatch and their level shift are where the next design has to start.
 
 ## Unit current source and the comparator
 
