@@ -23,10 +23,19 @@ let vr = v(xleytherm.rtop) - v(xleytherm.rbot)
 meas tran vr_start find vr at=30u
 meas tran t1 when v(out)=$&vhalf rise=1 from=30u
 meas tran t3 when v(out)=$&vhalf rise=3 from=30u
+* keep the ramp's results as variables: vectors stay behind in this run's plot
+set start_vr = "$&vr_start"
+set start_t1 = "$&t1"
+set start_t3 = "$&t3"
+set half = "$&vhalf"
 
 * reference: supply steady from the start, core forced on
 alter @vdd[pwl] = [ 0 $&vfull 1 $&vfull ]
 run
+let vhalf = $half
+let vr_start = $start_vr
+let t1 = $start_t1
+let t3 = $start_t3
 let vr_final = -1
 let r1 = -1
 let r3 = -1
@@ -35,7 +44,7 @@ meas tran vr_final find vr at=40u
 meas tran r1 when v(out)=$&vhalf rise=1 from=30u
 meas tran r3 when v(out)=$&vhalf rise=3 from=30u
 
-if vr_start > 0 and vr_final > 0.01 and t3 > t1 and t1 > 0 and r3 > r1 and r1 > 0
+if vr_start > 0 and vr_final > 0.01 and t1 > 0 and t3 > t1 and r3 > r1 and r1 > 0
   let settle_error_pct = 100*abs(vr_start/vr_final - 1)
   let out_rate_error_pct = 100*abs((r3-r1)/(t3-t1) - 1)
   print vr_start vr_final

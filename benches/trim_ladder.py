@@ -113,7 +113,9 @@ def main():
 
     names = [f"{kind}_{code}" for code in CODES for kind in ("source", "sink")]
     hint_names = [f"{hint_name(node)}_{code}" for code in CODES for node in HINT_NODES]
-    values = spice.run(operating_point_deck(header, netlist, vdd, CODES), workdir, "ladder_op", names + hint_names)
+    # 128 operating points took 10 minutes alone and over 20 with eight runs sharing the machine
+    values = spice.run(operating_point_deck(header, netlist, vdd, CODES), workdir, "ladder_op", names + hint_names,
+                       minutes=50)
     source = [values[f"source_{c}"] for c in CODES]
     sink = [values[f"sink_{c}"] for c in CODES]
 

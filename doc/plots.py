@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a signoff run: python3 doc/plots.py build/signoff/leytherm/spec
+"""Datasheet plots from signoff runs: python3 doc/plots.py SPEC_FOLDER [LADDER_SPEC_FOLDER]
 
 Writes doc/trim_ladder.png and doc/trim_error.png (generated files, committed with this script).
 """
@@ -31,6 +31,9 @@ def ladder(spec):
     fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
         folder = spec / "trim_ladder" / f"{corner}_temp_27"
+        if not (folder / "ladder_op.log").exists():
+            print(f"no trim ladder at {corner}")
+            continue
         values = figures(folder / "ladder_op.log")
         for retry in folder.glob("ladder_op_*.log"):
             values.update(figures(retry))
@@ -70,7 +73,7 @@ def main():
     spec = Path(sys.argv[1])
     if not spec.is_dir():
         raise SystemExit(f"{spec} is not a signoff spec folder")
-    ladder(spec)
+    ladder(Path(sys.argv[2]) if len(sys.argv) > 2 else spec)
     trim_error(spec)
 
 

@@ -15,7 +15,36 @@ This is the first transistor-level cut. Every analog block is transistors and ki
 
 ## Results
 
-RESULTS_TABLE
+Figures from the `signoff run signoff/leytherm.toml` of this cut on 8 cores (all on the schematic with estimated wire loads). Rows that miss stand in `signoff/pending` with their reasons.
+
+| Row (specification) | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| rate_typical, osc.freq_khz | 475 to 525 kHz | 485.6 | | | met |
+| rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.971 | 0.794 | 1.056 | met |
+| error_after_trim, worst of -40/27/125 C | ±4 C | -55.1 | -83.8 | -36.6 | open |
+| untrimmed_spread, sigma of 30 samples | 4 C | 76.6 (29 samples read) | | | open |
+| trim_step | 0.6% | | 0.49 (single-bench run) | no value | open |
+| trim_range_up / trim_range_down | 25% each | | 36.0 / 26.9 (single-bench run) | no value | open |
+| supply_sensitivity | 0.5% | 3.4 | 6.3 | 3.6 | open |
+| ptat_startup | 1% | see `signoff/pending` | | | open |
+| power | 36 uW | 30.0 | | | met |
+| replica_loop_stability, L and H | 45 deg | 81.9, 82.9 | 82.8, 83.3 | 82.7, 83.4 | met |
+| model and counter rows | | not built | | | open |
+
+Project rows from the plan and its reviews:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_headroom, smallest saturation margin | 50 mV | 124.8 | 96.8 | 149.9 |
+| core_supply, core current over 1.62 to 1.98 V | 0.2% | 0.028 | 0.058 | 0.079 |
+| core_loop_stability, -40 and 125 C | 45 deg | 54.4, 64.1 | 50.8, 62.4 | 57.0, 65.3 |
+| comparator_delay_low / high | 0 to 5 ns | 3.0 / 3.1 | 28.8 / 55.1 | 123.3 / -10.4 |
+| comparator kick change over the supply, L / H | 1 mV | 0.04 / 0.07 | 0.06 / 0.15 | 0.29 / 0.02 |
+| trim_switch_share | 0.15% | 0.040 | 0.134 | 0.030 |
+| trim_switch_leakage (string alone, 125 C) | 0.05% | 24.0 | 24.0 | 24.0 |
+| xhigh_restoration, fixed section against the card | 0.1% | 0.0067 | 0.0066 | 0.0066 |
+| trim decoder, switches closed at codes 0, 64, 127 | 1 | 1, 1, 1 | 1, 1, 1 | 1, 1, 1 |
+
 
 ## Running it
 
@@ -28,7 +57,23 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 
 `.ci/run` installs the Python packages into a private virtual environment and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
 
-BENCH_TIMES
+Wall time of each bench in that run (minutes: the longest single run and the sum over its runs; eight runs share the machine, so a run alone is faster). The whole run took about 60 minutes, over the 30-minute aim, and stands in the pending list.
+
+| Bench | Runs | Longest | Sum |
+|---|---|---|---|
+| comparator | 3 | 5.6 | 16.2 |
+| core_loop | 6 | 0.5 | 2.4 |
+| core_op | 3 | 0.5 | 1.1 |
+| osc | 3 | 2.3 | 6.4 |
+| power | 1 | 2.4 | 2.4 |
+| replica_loop | 3 | 0.1 | 0.1 |
+| resistor | 3 | 0.9 | 2.0 |
+| startup | 6 | 13.2 | 52.5 |
+| supply | 3 | 8.4 | 23.5 |
+| trim_error | 9 | 27.5 | 152.6 |
+| trim_ladder | 3 | 20.0 | 57.5 |
+| trim_switch | 3 | 3.4 | 7.2 |
+| untrimmed | 30 | 2.0 | 48.8 |
 
 ## Blocks
 
@@ -67,6 +112,6 @@ BENCH_TIMES
 | `leytherm/` | Trim procedure, conversion, resistor card formulas, ngspice helpers |
 | `tests/` | pytest tests; `tests/cases/` holds the inputs written for them |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design notes, the design review and the datasheet |
+| `doc/` | Design notes, the design review, the datasheet and its plots (`doc/plots.py`, which needs matplotlib; CI does not run it) |
 
 Not built yet, and listed as pending: the real-number SystemVerilog model of the oscillator, the SystemVerilog counter with its bench and flow, the drawn core, and the planted faults.

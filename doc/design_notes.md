@@ -78,3 +78,17 @@ The native source followers were first loaded by PMOS copies of PBIAS, which pul
 ## Tian probe with alterparam
 
 In replica_loop, `alterparam` between the two AC runs of Tian's method left the injection magnitudes unchanged, so the combination gave exactly -1. `alter @source[acmag]` works; the combination was checked on a test loop with a known gain of 18.2.
+
+## Timestep and the simulated rate
+
+The rate of the whole circuit depends on the simulator's step more than expected. From the operating point at tt, consecutive periods with a 10 ns maximum step were 2.197, 2.202, 2.190, 2.197 and 2.208 us, while a 2 ns step gave 2.2000 to 2.2010 us, smooth and slowly settling. A 5 ns step still scattered by about 0.3%, and tightening reltol or trtol at 20 ns shifted the mean by up to 1%. The benches use a 10 ns step and four periods, which keeps CI time in reach but leaves a few tenths of a percent of scatter in every rate; trim_ladder's transient confirmation shows it (1.6% at ss_cold against 0.25%).
+
+Runs that start from zero with `uic` also took over 12 us to settle: the error-amplifier core overshoots at start-up and its loop crosses unity at only 44 kHz. The rate benches therefore start from the operating point with VC at 0.6 V, and only the startup bench starts from zero.
+
+## Trim ladder operating points
+
+The 128 operating points of core, resistor and steering each need gmin stepping, about 4.5 s each alone and over 9 s with eight runs sharing the machine, so the first sweep under sign-off hit its 20-minute limit at tt and ss_cold. The limit is now 50 minutes. A DC sweep of the code was no faster, and with raised iteration limits it carried over onto a false solution of 7 uA. Codes that land on the core's false high-current point (codes 124 and 127 at tt in one run) are solved again with a neighbour's node voltages as nodesets; at ff_hot code 126 still stays on it, so that corner gives no value yet.
+
+## Start-up bench vectors
+
+The startup deck measured its reference run with vectors that lived in the first run's plot, so every run ended with "no such variable". The first run's results are now kept in the constants plot before the second run.
