@@ -87,7 +87,7 @@ Second review
      - A start-up figure taken from the end of the same run passes a core that never starts, and it never looks at OUT.
      - high
      - ``startup`` takes the final value from a second run forced into conduction and also requires OUT to reach that run's rate.
-     - ``startup`` rows ``ptat_startup`` and ``startup_out_rate``. At tt the current is 1.22% (-40 C) and 1.21% (125 C) off the forced run 20 us after the ramp, so ptat_startup stays open, while OUT comes within 0.10 and 0.14% of the forced run's rate (single-bench run). The core bench gave 2.4 to 4.1% at ss_cold and tt, -40 C.
+     - ``startup`` rows ``ptat_startup`` and ``startup_out_rate``. The current is 1.22% and 1.21% (tt, -40 and 125 C) and 1.69% and 5.12% (ss_cold) off the forced run 20 us after the ramp, and OUT misses the forced run's rate by 1.29% at ss_cold, 125 C (single-bench runs), so both rows stay open. The core bench gave 2.4 to 4.1% at ss_cold and tt, -40 C.
    * - 4
      - trim_error sees one accidental trim residue a corner, not the worst half step.
      - medium

@@ -48,7 +48,7 @@ Source of every figure: the `signoff run signoff/leytherm.toml` of this cut, sch
 | Largest trim step | ss_cold, 27 C | 0.49% | 0.6% | trim_ladder, single-bench run |
 | Trim range up / down from code 64 | ss_cold, 27 C | +36.0% / -26.9% | 25% each | trim_ladder, single-bench run |
 | Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C | 3.4% / 6.3% / 3.6% | 0.5% | supply |
-| Start-up: PTAT current off its final value 20 us after a 10 us ramp | tt, -40 / 125 C | 1.22% / 1.21% | 1% | startup, single-bench run |
+| Start-up: PTAT current off its final value 20 us after a 10 us ramp | tt / ss_cold, -40 and 125 C | 1.22, 1.21% / 1.69, 5.12% | 1% | startup, single-bench runs |
 | Power from VDD and VREF | tt, 1.8 V, 27 C | 30.0 uW | 36 uW | power |
 | Replica loop phase margin | every corner, VL and VH | 81.9 to 83.4 deg | 45 deg | replica_loop |
 | Core loop phase margin | every corner, -40 and 125 C | 50.8 to 65.3 deg | | core_loop |
