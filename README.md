@@ -26,8 +26,8 @@ Figures from the `signoff run signoff/leytherm.toml` of this cut (the start-up r
 | trim_step | 0.6% | | 0.49 (single-bench run) | no value | open |
 | trim_range_up / trim_range_down | 25% each | | 36.0 / 26.9 (single-bench run) | no value | open |
 | supply_sensitivity | 0.5% | 3.4 | 6.3 | 3.6 | open |
-| ptat_startup, -40 and 125 C | 1% | 1.22, 1.21 | 1.69, 5.12 | not run alone | open |
-| startup_out_rate (project row), -40 and 125 C | 1% | 0.10, 0.14 | 0.90, 1.29 | not run alone | open |
+| ptat_startup, -40 and 125 C | 1% | 1.22, 1.21 | 1.69, 5.12 | 0.15, 0.11 | open |
+| startup_out_rate (project row), -40 and 125 C | 1% | 0.10, 0.14 | 0.90, 1.29 | 0.51, 0.79 | open |
 | power | 36 uW | 30.0 | | | met |
 | replica_loop_stability, L and H | 45 deg | 81.9, 82.9 | 82.8, 83.3 | 82.7, 83.4 | met |
 | model and counter rows | | not built | | | open |
