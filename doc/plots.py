@@ -54,9 +54,10 @@ def trim_error(spec):
         temps, errors = [], []
         for temp in (-40, 27, 125):
             log = spec / "trim_error" / f"{corner}_temp_{temp}" / "command.log"
-            if log.exists() and "error_c" in figures(log):
+            values = figures(log) if log.exists() else {}
+            if "error_c" in values:
                 temps.append(temp)
-                errors.append(figures(log)["error_c"])
+                errors.append(values["error_c"])
         if temps:
             axis.plot(temps, errors, marker="o", label=corner)
     axis.axhspan(-4, 4, color="green", alpha=0.08)
