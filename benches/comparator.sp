@@ -1,88 +1,144 @@
-Leytherm comparator thresholds, delay and kick on the real VC ramp
-.include cells/leytherm.spice
-.include cells/leytherm_core.spice
-.param code=64 vstart=1 tramp=1n
-.include benches/harness.spice
+Leytherm comparator: DC crossings, lag on the real ramp, charge drawn from VC, over the supply
+.include cells/divider.spice
 
-* VC starts mid-window; the latch settles either way within the first half period
-.ic v(xleytherm.vc)=0.6
-.tran 5n 9u
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vrefsrc vrefs 0 {vref}
+rref vrefs vref 100
+cref vref 0 1n
+xdiv vref vh vl 0 divider
+
+* core bias from a PTAT bench current, on its own supply so vdd carries the comparator alone
+xpba pb1 pbias vddb vddb sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpbb pbias pbias pb1 vddb sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+bpbias pbias 0 i=0.8u*(temper+273.15)/300.15
+xpca pc1 pcas vddb vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcb pc2 pcas pc1 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcc pc3 pcas pc2 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpcd pcas pcas pc3 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+bpcas pcas 0 i=0.15u*(temper+273.15)/300.15
+
+* VC: a triangle between 0.35 and 0.85 V at the slope of the nominal part at each temperature
+* (0.4 V/us at 27 C, PTAT), starting at its top; the control block sets its corners. vofs
+* moves it for the DC sweeps, and each threshold takes VC through its own ammeter, so the
+* charge it draws can be read.
+vramp ramp 0 pwl(0 0.85 1.25u 0.35 2.5u 0.85 3.75u 0.35 5u 0.85 6.25u 0.35)
+vofs vc ramp dc 0
+vqlow vc vcl dc 0
+vqhigh vc vch dc 0
+
+* the comparator as schmitt wires it, with each loop closed
+xbias vdd 0 pbias pcas ibl ibh comparator_bias
+xlow vdd 0 vcl vl ibl setl vgl vgl threshold_low
+xhigh vdd 0 vch vh ibh reseth vgh vgh threshold_high
+xlatch vdd 0 setl reseth up upb sr_latch
+
+* steering switch gates and the output buffer on the phase, as in the macro
+cup up 0 6f
+cupb upb 0 4f
+
+* absolute temperature as a node, read by the control block
+btk tk 0 v=temper+273.15
+
 .control
 set num_threads=1
-save v(out) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh)
-let supply = vector(3)
-let supply[0] = 1.62
-let supply[1] = 1.8
-let supply[2] = 1.98
-let results = 0*vector(18)
-let found = 0
-let index = 0
-while index < 3
-  let vnow = const.supply[index]
-  alter @vdd[pwl] = [ 0 $&vnow 1 $&vnow ]
-  run
-  let vhalf = 0.5*vnow
+let results = 0*vector(32)
+op
+let vr = v(vdd)
+let tr = v(tk) - 273.15
+set vrun = "$&vr"
+set trun = "$&tr"
 
-  * OUT rises when VC has come down to VL, and falls at VH
-  let tl = -1
-  let th = -1
-  meas tran tl when v(out)=$&vhalf rise=2
-  meas tran th when v(out)=$&vhalf fall=2
-  if tl > 400e-9 and th > 400e-9
-    let tla = tl - 300e-9
-    let tlb = tl - 100e-9
-    let tlk = tl + 50e-9
-    let tlr = tl + 150e-9
-    let tha = th - 300e-9
-    let thb = th - 100e-9
-    let thk = th + 50e-9
-    let thr = th + 150e-9
-    meas tran vcl find v(xleytherm.vc) at=$&tl
-    meas tran vcla find v(xleytherm.vc) at=$&tla
-    meas tran vclb find v(xleytherm.vc) at=$&tlb
-    meas tran vcl50 find v(xleytherm.vc) at=$&tlk
-    meas tran vcl150 find v(xleytherm.vc) at=$&tlr
-    meas tran vch find v(xleytherm.vc) at=$&th
-    meas tran vcha find v(xleytherm.vc) at=$&tha
-    meas tran vchb find v(xleytherm.vc) at=$&thb
-    meas tran vch50 find v(xleytherm.vc) at=$&thk
-    meas tran vch150 find v(xleytherm.vc) at=$&thr
-    meas tran vl find v(xleytherm.vl) at=$&tl
-    meas tran vh find v(xleytherm.vh) at=$&th
-    let base = 6*index
-    let const.results[base] = 1e3*(vcl - vl)
-    let const.results[base+1] = 1e3*(vch - vh)
-    * delay: time since the ramp before the edge crossed the tap
-    let const.results[base+2] = 1e9*(vcl - vl)/((vclb - vcla)/200e-9)
-    let const.results[base+3] = 1e9*(vch - vh)/((vchb - vcha)/200e-9)
-    * kick: VC's step in the first 50 ns beyond the new ramp
-    let const.results[base+4] = 1e3*((vcl50 - vcl) - (vcl150 - vcl50)/2)
-    let const.results[base+5] = 1e3*((vch50 - vch) - (vch150 - vch50)/2)
-    let found = found + 1
+* Four cases: the run's supply, 1.62 V and 1.98 V at the run's temperature, and the run's
+* supply at 27 C. Each takes its DC crossings, then the lag and charge on the ramp.
+foreach case 0 1 2 3
+  set vnow = $vrun
+  set tnow = $trun
+  if $case = 1
+    set vnow = 1.62
   end
-  let index = index + 1
+  if $case = 2
+    set vnow = 1.98
+  end
+  if $case = 3
+    set tnow = 27
+  end
+  alter vdd dc = $vnow
+  option temp = $tnow
+
+  * DC crossing: the VC at which each decision crosses half the supply
+  alter vofs dc = 0
+  dc vofs -0.47 -0.43 0.05m
+  let vmid = 0.5*$vnow
+  let xl = -1
+  meas dc xl when v(setl)=$&vmid fall=1
+  let cross = xl + 0.85
+  let const.results[8*$case] = 1e3*(cross - v(vl)[0])
+  set vlcross = "$&cross"
+  dc vofs -0.07 -0.03 0.05m
+  let vmid = 0.5*$vnow
+  let xh = -1
+  meas dc xh when v(reseth)=$&vmid rise=1
+  let cross = xh + 0.85
+  let const.results[8*$case+1] = 1e3*(cross - v(vh)[0])
+  set vhcross = "$&cross"
+
+  * ramp from the top: lag on the second falling and rising passes, charge over the first rise and fall
+  alter vofs dc = 0
+  let cycle = 1/(0.4e6*($tnow+273.15)/300.15)
+  let t1 = 0.5*cycle
+  let t2 = cycle
+  let t3 = 1.5*cycle
+  let t4 = 2*cycle
+  let t5 = 2.5*cycle
+  alter @vramp[pwl] = [ 0 0.85 $&t1 0.35 $&t2 0.85 $&t3 0.35 $&t4 0.85 $&t5 0.35 ]
+  let tstop = 2.15*cycle
+  tran 0.2n $&tstop 0 1n
+  let vmid = 0.5*$vnow
+  let vlt = v(vl)[0]
+  let vht = v(vh)[0]
+  meas tran tl when v(setl)=$&vmid rise=2
+  meas tran tlv when v(vc)=$vlcross fall=2
+  meas tran th when v(reseth)=$&vmid rise=2
+  meas tran thv when v(vc)=$vhcross rise=2
+  meas tran ta when v(vc)=$&vlt rise=1
+  meas tran tb when v(vc)=$&vht rise=1
+  meas tran tc when v(vc)=$&vlt fall=2
+  meas tran qlu integ i(vqlow) from=$&ta to=$&tb
+  meas tran qhu integ i(vqhigh) from=$&ta to=$&tb
+  meas tran qld integ i(vqlow) from=$&tb to=$&tc
+  meas tran qhd integ i(vqhigh) from=$&tb to=$&tc
+  meas tran idd avg i(vdd) from=$&ta to=$&tc
+  let const.results[8*$case+2] = 1e9*(tl - tlv)
+  let const.results[8*$case+3] = 1e9*(th - thv)
+  let const.results[8*$case+4] = 1e15*(qlu - qld)/2
+  let const.results[8*$case+5] = 1e15*(qhu - qhd)/2
+  let const.results[8*$case+6] = -1e6*idd
 end
 setplot const
-if found = 3
-  let cross_l_mv = results[6]
-  let cross_h_mv = results[7]
-  let delay_l_ns = results[8]
-  let delay_h_ns = results[9]
-  let kick_l_mv = results[10]
-  let kick_h_mv = results[11]
-  print cross_l_mv cross_h_mv delay_l_ns delay_h_ns kick_l_mv kick_h_mv
-  let kick_l_162 = results[4]
-  let kick_l_198 = results[16]
-  let kick_h_162 = results[5]
-  let kick_h_198 = results[17]
-  print kick_l_162 kick_l_198 kick_h_162 kick_h_198
-  let cross_l_supply_mv = abs(results[0]-results[12])
-  let cross_h_supply_mv = abs(results[1]-results[13])
-  let kick_l_supply_mv = abs(results[4]-results[16])
-  let kick_h_supply_mv = abs(results[5]-results[17])
-  print cross_l_supply_mv cross_h_supply_mv kick_l_supply_mv kick_h_supply_mv
-else
-  echo "comparator: a run gave no second OUT edge in 9 us"
-end
+
+let cross_l_mv = results[0]
+let cross_h_mv = results[1]
+let lag_l_ns = results[2]
+let lag_h_ns = results[3]
+let charge_l_fc = results[4]
+let charge_h_fc = results[5]
+let current_ua = results[6]
+print cross_l_mv cross_h_mv lag_l_ns lag_h_ns charge_l_fc charge_h_fc current_ua
+
+let cross_l_supply_mv = abs(results[16] - results[8])
+let cross_h_supply_mv = abs(results[17] - results[9])
+let lag_l_supply_ns = abs(results[18] - results[10])
+let lag_h_supply_ns = abs(results[19] - results[11])
+let lag_sum_supply_ns = abs(results[18] + results[19] - results[10] - results[11])
+print cross_l_supply_mv cross_h_supply_mv lag_l_supply_ns lag_h_supply_ns lag_sum_supply_ns
+
+let cross_l_27_mv = results[24]
+let cross_h_27_mv = results[25]
+let lag_l_27_ns = results[26]
+let lag_h_27_ns = results[27]
+let charge_l_27_fc = results[28]
+let charge_h_27_fc = results[29]
+print cross_l_27_mv cross_h_27_mv lag_l_27_ns lag_h_27_ns charge_l_27_fc charge_h_27_fc
 .endc
 .end

@@ -1,29 +1,40 @@
 Leytherm output rate at the nominal trim code
 .include cells/leytherm.spice
 .include cells/leytherm_core.spice
+.include cells/schmitt.spice
 .param code=64 vstart=1 tramp=1n
 .include benches/harness.spice
 
-* VC starts mid-window; the latch settles either way within the first half period
+* VC starts mid-window; the first two periods are left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 10n 16u
+.tran 2n 16u
 .control
 set num_threads=1
-save v(out) v(tk) v(vdd)
+save v(out) v(tk) v(vdd) v(xleytherm.rtop) v(xleytherm.rbot)
 run
-let t1 = -1
-let t5 = -1
 let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
-meas tran t1 when v(out)=$&vhalf rise=1
+meas tran t3 when v(out)=$&vhalf rise=3
+meas tran t4 when v(out)=$&vhalf rise=4
 meas tran t5 when v(out)=$&vhalf rise=5
-if t1 > 0 and t5 > t1
-  let freq_khz = 4/(t5-t1)/1e3
-  let ptat_ratio = freq_khz/(500*v(tk)[0]/300.15)
-  print freq_khz
-  print ptat_ratio
-else
-  echo "osc: fewer than five OUT edges in 16 us"
-end
+meas tran t6 when v(out)=$&vhalf rise=6
+meas tran t7 when v(out)=$&vhalf rise=7
+let periods = vector(4)
+let periods[0] = t4 - t3
+let periods[1] = t5 - t4
+let periods[2] = t6 - t5
+let periods[3] = t7 - t6
+let freq_khz = 4/(t7-t3)/1e3
+let ptat_ratio = freq_khz/(500*v(tk)[0]/300.15)
+let period_spread_pct = 100*(vecmax(periods) - vecmin(periods))/mean(periods)
+print freq_khz ptat_ratio period_spread_pct
+
+* core current ripple over the same whole periods, from the voltage across the whole string
+let string = v(xleytherm.rtop) - v(xleytherm.rbot)
+meas tran string_max max string from=$&t3 to=$&t7
+meas tran string_min min string from=$&t3 to=$&t7
+meas tran string_avg avg string from=$&t3 to=$&t7
+let core_ripple_pct = 100*(string_max - string_min)/string_avg
+print core_ripple_pct
 .endc
 .end

@@ -1,32 +1,63 @@
 """Reading error after one trim at 27 C: trim on a 27 C count, then read at the corner's temperature.
 
-Each corner is trimmed three times: as built, and with the integrator scaled so that the
-trim residue sits just inside plus and minus half a step. The worst reading is the figure.
-The netlist simulated has res_xhigh_po's temperature coefficient restored from the card;
-the unrestored error is printed beside it.
+The part is trimmed once for each core amplifier offset case (none, plus and minus three
+sigma, put in series with one input gate). For each case, parts whose trimmed rate sits a
+residue of plus or minus 0.45 step off the target are derived from the trimmed rate. The
+worst reading is the figure. The netlist simulated has res_xhigh_po's temperature
+coefficient restored from the card; the unrestored error is printed beside it.
 """
 
+import math
 import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import datasheet, spice  # noqa: E402
+from leytherm.conversion import check_number, design_rate, temperature_from_count  # noqa: E402
 from leytherm.part import NOMINAL, Part  # noqa: E402
-from leytherm.conversion import temperature_from_count  # noqa: E402
 from leytherm.resistors import restore_xhigh  # noqa: E402
-from leytherm.trim import trim_code, trim_position  # noqa: E402
+from leytherm.trim import trim_code  # noqa: E402
 
-RESIDUE = 0.45
+RESIDUE_STEPS = 0.45
+STEP = 1.005
+
+# Core amplifier input offset: sigma from the core's mismatch run (see the datasheet), put
+# on the gate of one input device of the pair
+OFFSET_SIGMA_V = datasheet.CORE_OFFSET_SIGMA_V
+OFFSET_SUBCKT = "ptat_core"
+OFFSET_DEVICE = datasheet.CORE_OFFSET_DEVICE
 
 
 def count(rate_hz):
     return int(round(rate_hz * datasheet.WINDOW_CYCLES / datasheet.CLOCK_HZ))
 
 
-def read(part, temp_c, code, scale, design):
-    reading = temperature_from_count(count(part.rate(temp_c, code, scale)), datasheet.WINDOW_CYCLES,
-                                     datasheet.CLOCK_HZ, code, datasheet.TRIM_TEMP_C, design=design)
+def residue_rate(rate_hz, trimmed_hz, target_hz, steps, design, temp_c):
+    """Rate at temp_c of a part whose 27 C rate sits steps of trim away from target_hz.
+
+    The part is the one measured (rate_hz at temp_c, trimmed_hz at the trim temperature)
+    with its charge time scaled by one factor, and the comparator lag kept.
+    """
+    rate_hz, trimmed_hz, target_hz, steps = (check_number(value, name) for value, name in (
+        (rate_hz, "rate"), (trimmed_hz, "trimmed rate"), (target_hz, "target rate"), (steps, "steps")))
+    if min(rate_hz, trimmed_hz, target_hz) <= 0:
+        raise ValueError("rates must be positive")
+    lag_trim = design.lag_time(datasheet.TRIM_TEMP_C)
+    lag_read = design.lag_time(temp_c)
+    wanted = target_hz * STEP ** steps
+    scale = (1.0 / wanted - lag_trim) / (1.0 / trimmed_hz - lag_trim)
+    return 1.0 / ((1.0 / rate_hz - lag_read) * scale + lag_read)
+
+
+def residue_steps(rate_hz, target_hz):
+    """Trim residue in steps of 0.5%: how far a rate sits from the target."""
+    return math.log(rate_hz / target_hz) / math.log(STEP)
+
+
+def reading_error(rate_hz, temp_c, code, design):
+    reading = temperature_from_count(count(rate_hz), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ, code,
+                                     datasheet.TRIM_TEMP_C, design=design)
     return reading - temp_c
 
 
@@ -36,49 +67,52 @@ def main():
     res_corner = os.environ.get("SIGNOFF_RES", "nom") or "nom"
     res_corner = {"typ": "nom", "typical": "nom"}.get(res_corner, res_corner)
     design = datasheet.design()
+    target = design_rate(datasheet.TRIM_TEMP_C, design)
     text = netlist.read_text()
 
-    restored = {}
-    for temp in sorted({datasheet.TRIM_TEMP_C, temp_c}):
-        path = workdir / f"cells_restored_{temp:+.0f}.spice"
-        path.write_text(restore_xhigh(text, temp, res_corner))
-        restored[temp] = path
+    offsets = {"nominal": 0.0, "offset_plus": 3 * OFFSET_SIGMA_V, "offset_minus": -3 * OFFSET_SIGMA_V}
+    errors = {}
+    nominal_code = None
+    for case, volts in offsets.items():
+        case_text = text if volts == 0 else spice.inject_offset(text, OFFSET_SUBCKT, OFFSET_DEVICE, volts)
+        paths = {}
+        for temp in sorted({datasheet.TRIM_TEMP_C, temp_c}):
+            paths[temp] = workdir / f"cells_{case}_{temp:+.0f}.spice"
+            paths[temp].write_text(restore_xhigh(case_text, temp, res_corner))
 
-    # trim at 27 C, as built and at plus and minus half a step of residue
-    trim_part = Part(header, restored[datasheet.TRIM_TEMP_C], workdir, "trim_27")
-    built = trim_part.rate(datasheet.TRIM_TEMP_C, NOMINAL)
-    position = trim_position(built, datasheet.TRIM_TEMP_C, NOMINAL, design=design)
-    nearest = round(position)
-    cases = {"built": 1.0}
-    for name, sign in (("plus_half", 1), ("minus_half", -1)):
-        cases[name] = 1.005 ** ((nearest + sign * RESIDUE) - position)
-    codes = {}
-    for name, scale in cases.items():
-        rate = built if scale == 1.0 else trim_part.rate(datasheet.TRIM_TEMP_C, NOMINAL, scale)
-        codes[name] = trim_code(count(rate), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ,
-                                datasheet.TRIM_TEMP_C, NOMINAL, design=design)
-        print(f"code_{name} = {codes[name]}")
-    print(f"residue_built_codes = {position - nearest:.3f}")
+        # trim at 27 C on one count at the nominal code, then the trimmed rate there
+        with Part(header, paths[datasheet.TRIM_TEMP_C], workdir, f"trim_{case}") as part:
+            built = part.rate(datasheet.TRIM_TEMP_C, NOMINAL)
+            code = trim_code(count(built), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ,
+                             datasheet.TRIM_TEMP_C, NOMINAL, design=design)
+            trimmed = part.rate(datasheet.TRIM_TEMP_C, code)
+            read_rate = trimmed if temp_c == datasheet.TRIM_TEMP_C else None
+        if read_rate is None:
+            with Part(header, paths[temp_c], workdir, f"read_{case}") as part:
+                read_rate = part.rate(temp_c, code)
+        if case == "nominal":
+            nominal_code = code
+        print(f"code_{case} = {code}")
+        print(f"residue_{case}_steps = {residue_steps(trimmed, target):.3f}")
 
-    # read at the corner's temperature
-    if temp_c == datasheet.TRIM_TEMP_C:
-        read_part = trim_part
-    else:
-        trim_part.close()
-        read_part = Part(header, restored[temp_c], workdir, f"read_{temp_c:+.0f}")
-    errors = {name: read(read_part, temp_c, codes[name], cases[name], design) for name in cases}
-    read_part.close()
+        errors[case] = reading_error(read_rate, temp_c, code, design)
+        for name, steps in (("plus_half", RESIDUE_STEPS), ("minus_half", -RESIDUE_STEPS)):
+            rate = residue_rate(read_rate, trimmed, target, steps, design, temp_c)
+            errors[f"{case}_{name}"] = reading_error(rate, temp_c, code, design)
+
     for name, error in errors.items():
         print(f"error_{name}_c = {error:.4f}")
-    worst = max(errors.values(), key=abs)
 
-    # The same read on the netlist as ngspice has it, at the code trimmed above: at 27 C the
-    # restored and plain netlists differ by about 0.05% of R, well inside half a step.
+    # the same read on the netlist as ngspice has it, at the nominal case's code
     with Part(header, netlist, workdir, "unrestored") as plain:
-        print(f"error_unrestored_c = {read(plain, temp_c, codes['built'], 1.0, design):.4f}")
+        print(f"error_unrestored_c = {reading_error(plain.rate(temp_c, nominal_code), temp_c, nominal_code, design):.4f}")
 
-    print(f"error_c = {worst:.4f}")
+    print(f"error_c = {max(errors.values(), key=abs):.4f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError, OSError) as failure:
+        print(f"trim_error: {failure}", file=sys.stderr)
+        sys.exit(1)

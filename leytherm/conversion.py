@@ -25,27 +25,41 @@ HIGHEST_READING_C = 250.0
 class Design:
     """Nominal design values that the conversion and the trim work from.
 
-    delay_s is the comparator's fixed delay at each threshold. VC overshoots the
-    threshold by slope times delay and has to travel back, so every half period
-    carries twice the delay and a whole period four times.
+    lag is the typical sum of both thresholds' lags, tauL + tauH, in seconds over
+    temperature. VC overshoots each threshold by slope times lag and has to travel
+    back, so a whole period carries twice that sum. charge is the typical charge that
+    the comparator draws from VC over one half period, in coulombs over temperature,
+    which adds to C times the swing.
     """
 
     trim: TrimResistor
-    delay_s: float
+    lag: "TemperatureCurve"
+    charge: "TemperatureCurve"
     capacitance_f: float = 2e-12
     swing_v: float = 0.4
 
     def __post_init__(self):
         if not isinstance(self.trim, TrimResistor):
             raise ValueError("trim must be a parsed trim resistor")
-        for name in ("delay_s", "capacitance_f", "swing_v"):
+        for name in ("lag", "charge"):
+            if not isinstance(getattr(self, name), TemperatureCurve):
+                raise ValueError(f"{name} must be a TemperatureCurve")
+        for name in ("capacitance_f", "swing_v"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{name} must be a finite number, got {value!r}")
-        if self.delay_s < 0:
-            raise ValueError("delay_s must not be negative")
         if self.capacitance_f <= 0 or self.swing_v <= 0:
             raise ValueError("capacitance_f and swing_v must be positive")
+        for temp, value in self.lag.points.items():
+            if value < 0:
+                raise ValueError(f"lag must not be negative, got {value} s at {temp} C")
+        for temp, value in self.charge.points.items():
+            if value <= -self.capacitance_f * self.swing_v:
+                raise ValueError(f"charge at {temp} C cancels the integrator")
+
+    def lag_time(self, temp_c):
+        """Time that the comparator's lag adds to a whole period."""
+        return 2 * self.lag(temp_c)
 
 
 def check_number(value, name):
@@ -56,6 +70,35 @@ def check_number(value, name):
     if not math.isfinite(value):
         raise ValueError(f"{name} must be finite, got {value!r}")
     return float(value)
+
+
+class TemperatureCurve:
+    """A figure known at a few temperatures, read between them by the polynomial through all of them.
+
+    With the three points -40, 27 and 125 C this is the parabola through them, which is
+    what the comparator's lag and charge look like over temperature on the tt bench.
+    """
+
+    def __init__(self, points, name="curve"):
+        if not isinstance(points, dict) or len(points) < 1:
+            raise ValueError(f"{name} needs at least one (temperature, value) point")
+        self.name = name
+        self.points = {}
+        for temp, value in points.items():
+            self.points[check_number(temp, f"{name} temperature")] = check_number(value, f"{name} value")
+        if len(self.points) != len(points):
+            raise ValueError(f"{name} repeats a temperature")
+
+    def __call__(self, temp_c):
+        temp_c = check_number(temp_c, "temperature")
+        total = 0.0
+        for temp_i, value_i in self.points.items():
+            weight = 1.0
+            for temp_j in self.points:
+                if temp_j != temp_i:
+                    weight *= (temp_c - temp_j) / (temp_i - temp_j)
+            total += weight * value_i
+        return total
 
 
 def _whole(value, name):
@@ -100,14 +143,15 @@ def core_current(temp_c, resistance):
 
 
 def charge_time(temp_c, resistance, design):
-    """Time the core current spends on one full swing up and down, delay excluded."""
-    return 2 * design.capacitance_f * design.swing_v / core_current(temp_c, resistance)
+    """Time the core current spends on one full swing up and down, lag excluded."""
+    charge = design.capacitance_f * design.swing_v + design.charge(temp_c)
+    return 2 * charge / core_current(temp_c, resistance)
 
 
 def rate(temp_c, code, design, corner="nom", process="tt"):
     """Output rate in Hz of a part built exactly to the netlist."""
     resistance = code_resistance(design.trim, check_code(code), temp_c, corner, process)
-    return 1.0 / (charge_time(temp_c, resistance, design) + 4 * design.delay_s)
+    return 1.0 / (charge_time(temp_c, resistance, design) + design.lag_time(temp_c))
 
 
 def design_rate(temp_c, design):
@@ -133,16 +177,14 @@ def temperature_from_count(count, window_cycles, clock_hz, code, trim_temp_c, tr
     if trim_rate_hz <= 0:
         raise ValueError(f"trim_rate_hz must be positive, got {trim_rate_hz}")
 
-    delay_time = 4 * design.delay_s
-    trimmed_time = 1.0 / trim_rate_hz - delay_time
-    measured_time = 1.0 / measured - delay_time
-    if trimmed_time <= 0 or measured_time <= 0:
-        raise ValueError("rate is too high for the comparator delay")
+    trimmed_time = 1.0 / trim_rate_hz - design.lag_time(trim_temp_c)
+    if trimmed_time <= 0 or 1.0 / measured <= design.lag_time(trim_temp_c):
+        raise ValueError("rate is too high for the comparator lag")
     scale = trimmed_time / charge_time(trim_temp_c, code_resistance(design.trim, code, trim_temp_c), design)
 
     def mismatch(temp_c):
         nominal = charge_time(temp_c, code_resistance(design.trim, code, temp_c), design)
-        return math.log(scale * nominal / measured_time)
+        return math.log((scale * nominal + design.lag_time(temp_c)) * measured)
 
     low = mismatch(LOWEST_READING_C)
     high = mismatch(HIGHEST_READING_C)

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from .conversion import Design
+from .conversion import Design, TemperatureCurve
 from .resistors import read_trim_resistor
 
 TRIM_RESISTOR = Path(__file__).resolve().parent.parent / "cells" / "trim_resistor.spice"
@@ -13,10 +13,24 @@ WINDOW_CYCLES = 160000
 
 TRIM_TEMP_C = 27.0
 
-# Comparator fixed delay at each threshold: 2.99 ns at VL and 3.08 ns at VH in the
-# comparator bench at tt, 1.8 V, 27 C, on the schematic
-TYPICAL_DELAY_S = 3.0e-9
+# Typical comparator at each temperature, from the comparator bench at tt on the schematic:
+# the sum of both thresholds' lags (lag_l_ns + lag_h_ns) and the charge that both draw
+# from VC over a half period (charge_l_fc + charge_h_fc).
+TYPICAL_LAG_NS = {-40.0: 0.0, 27.0: 0.0, 125.0: 0.0}
+TYPICAL_CHARGE_FC = {-40.0: 0.0, 27.0: 0.0, 125.0: 0.0}
+
+# Core amplifier input-referred offset sigma and the input device that trim_error offsets
+CORE_OFFSET_SIGMA_V = 0.0
+CORE_OFFSET_DEVICE = "XMAN"
 
 
-def design(path=TRIM_RESISTOR, delay_s=TYPICAL_DELAY_S):
-    return Design(trim=read_trim_resistor(path), delay_s=delay_s)
+def typical_lag():
+    return TemperatureCurve({temp: value * 1e-9 for temp, value in TYPICAL_LAG_NS.items()}, "lag")
+
+
+def typical_charge():
+    return TemperatureCurve({temp: value * 1e-15 for temp, value in TYPICAL_CHARGE_FC.items()}, "charge")
+
+
+def design(path=TRIM_RESISTOR, lag=None, charge=None):
+    return Design(trim=read_trim_resistor(path), lag=lag or typical_lag(), charge=charge or typical_charge())

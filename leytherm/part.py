@@ -4,16 +4,17 @@ from . import spice
 
 NOMINAL = 64
 INTEGRATOR_UNITS = 8
-TRAN = "tran 10n 16u"
+TRAN = "tran 2n 16u"
 
+# Periods 3 to 7 after the operating point, so the loops have settled
 RATE = """let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
-let t1 = -1
-let t5 = -1
-meas tran t1 when v(out)=$&vhalf rise=1
-meas tran t5 when v(out)=$&vhalf rise=5
-if t1 > 0 and t5 > t1
-  let rate_hz = 4/(t5-t1)
+let t3 = -1
+let t7 = -1
+meas tran t3 when v(out)=$&vhalf rise=3
+meas tran t7 when v(out)=$&vhalf rise=7
+if t3 > 0 and t7 > t3
+  let rate_hz = 4/(t7-t3)
 else
   let rate_hz = -1
 end
@@ -28,6 +29,7 @@ def whole_circuit(header, netlist):
         f".include {netlist}",
         ".include cells/leytherm.spice",
         ".include cells/leytherm_core.spice",
+        ".include cells/schmitt.spice",
         f".param code={NOMINAL} vstart=1 tramp=1n",
         ".ic v(xleytherm.vc)=0.6",
         ".include benches/harness.spice",
@@ -49,7 +51,7 @@ class Part:
         self.capacitance = [values[name] for name in names]
 
     def rate(self, temp_c, code, scale=1.0):
-        """OUT rate in Hz over four whole periods, from the operating point with VC mid-window."""
+        """OUT rate in Hz over periods 3 to 7 after the operating point, with VC mid-window."""
         commands = [f"option temp={temp_c}"]
         commands += [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(code))]
         commands += [f"alter c.xleytherm.xint.xc{unit}.c1 = {value * scale:.6e}"
@@ -57,7 +59,7 @@ class Part:
         commands += [TRAN, RATE]
         rate = self.session.figures("\n".join(commands), ["rate_hz"])["rate_hz"]
         if rate <= 0:
-            raise RuntimeError(f"OUT gave fewer than five edges in 16 us at {temp_c} C, code {code}, integrator x{scale}")
+            raise RuntimeError(f"OUT gave fewer than seven edges in 16 us at {temp_c} C, code {code}, integrator x{scale}")
         return rate
 
     def close(self):

@@ -138,3 +138,33 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def inject_offset(text, subckt, device, volts):
+    """Netlist text with a DC source of volts in series with the gate of device inside subckt.
+
+    The gate's net is split: the device's gate moves to a new net that sits volts above
+    the old one, so a positive offset raises that input. Used to put a known input offset
+    on an amplifier. A missing subcircuit or device raises ValueError.
+    """
+    if not isinstance(volts, (int, float)) or isinstance(volts, bool) or volts != volts:
+        raise ValueError(f"offset must be a number, got {volts!r}")
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(subckt)}\b.*?^\.ends\b[^\n]*", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    match = pattern.search(text)
+    if not match:
+        raise ValueError(f"the netlist holds no .subckt {subckt}")
+    lines = match.group(0).splitlines()
+    found = 0
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields and fields[0].lower() == device.lower():
+            if len(fields) < 6:
+                raise ValueError(f"{device} in {subckt} is not a four-terminal device line")
+            gate = fields[2]
+            shifted = f"{gate}_offset_{device}".lower()
+            fields[2] = shifted
+            lines[index] = " ".join(fields) + f"\nV_OFFSET_{device} {shifted} {gate} DC {volts:.6e}"
+            found += 1
+    if found != 1:
+        raise ValueError(f"{subckt} holds {found} lines for device {device}, expected one")
+    return text[:match.start()] + "\n".join(lines) + text[match.end():]

@@ -12,14 +12,14 @@ def predicted_rates(measured_hz, temp_c, code_used, design):
     they come from.
 
     The part's charge time is the measured one scaled by R(code)/R(code_used), and
-    the comparator delay stays fixed.
+    the comparator lag stays as it is.
     """
     resistances = code_resistances(design.trim, temp_c)
-    delay_time = 4 * design.delay_s
-    measured_time = 1.0 / measured_hz - delay_time
+    lag_time = design.lag_time(temp_c)
+    measured_time = 1.0 / measured_hz - lag_time
     if measured_time <= 0:
-        raise ValueError("measured rate is too high for the comparator delay")
-    return 1.0 / (measured_time * resistances / resistances[code_used] + delay_time), resistances
+        raise ValueError("measured rate is too high for the comparator lag")
+    return 1.0 / (measured_time * resistances / resistances[code_used] + lag_time), resistances
 
 
 def trim_code(count, window_cycles, clock_hz, temp_c, code_used=NOMINAL_CODE, *, design):
@@ -33,7 +33,7 @@ def trim_code(count, window_cycles, clock_hz, temp_c, code_used=NOMINAL_CODE, *,
     code_used = check_code(code_used)
 
     rates, resistances = predicted_rates(measured, temp_c, code_used, design)
-    target = 1.0 / (charge_time(temp_c, resistances[NOMINAL_CODE], design) + 4 * design.delay_s)
+    target = 1.0 / (charge_time(temp_c, resistances[NOMINAL_CODE], design) + design.lag_time(temp_c))
 
     # Reach check
     lowest = rates[0] - (rates[1] - rates[0]) / 2
@@ -58,7 +58,7 @@ def trim_position(measured_hz, temp_c, code_used=NOMINAL_CODE, *, design):
         raise ValueError(f"measured rate must be positive, got {measured_hz}")
     temp_c = check_number(temp_c, "temperature")
     rates, resistances = predicted_rates(measured_hz, temp_c, check_code(code_used), design)
-    target = 1.0 / (charge_time(temp_c, resistances[NOMINAL_CODE], design) + 4 * design.delay_s)
+    target = 1.0 / (charge_time(temp_c, resistances[NOMINAL_CODE], design) + design.lag_time(temp_c))
     if not rates[0] <= target <= rates[-1]:
         raise ValueError("no code reaches the trim target")
     below = int(np.searchsorted(rates, target, side="right")) - 1

@@ -373,3 +373,40 @@ def test_implausible_accepts_a_smooth_ladder_and_flags_garbage():
     source[40] = float("nan")
     source[41] = -1e-7
     assert ladder_bench.implausible(source, list(source)) == [40, 41]
+
+
+# trim error: parts a residue away from the trimmed one
+
+def residue_design(lag_s):
+    from designs import flat_design
+    return flat_design(parse_trim_resistor(SYNTHETIC_TRIM), lag_s=lag_s)
+
+
+def test_residue_rate_without_lag_scales_the_rate():
+    design = residue_design(0.0)
+    # trimmed exactly on target: +0.45 step multiplies every rate by 1.005^0.45
+    assert trim_error.residue_rate(600e3, 500e3, 500e3, 0.45, design, 125) == pytest.approx(600e3 * 1.005 ** 0.45)
+    assert trim_error.residue_rate(600e3, 500e3, 500e3, -0.45, design, 125) == pytest.approx(600e3 * 1.005 ** -0.45)
+    # trimmed 0.2 step high, asked for 0.45 high: 0.25 step more
+    trimmed = 500e3 * 1.005 ** 0.2
+    assert trim_error.residue_rate(600e3, trimmed, 500e3, 0.45, design, 125) == pytest.approx(600e3 * 1.005 ** 0.25)
+
+
+def test_residue_rate_keeps_the_lag():
+    # 100 ns of lag a period: the charge time scales and the lag stays
+    design = residue_design(50e-9)
+    scale = (1 / (500e3 * 1.005 ** 0.45) - 100e-9) / (1 / 500e3 - 100e-9)
+    expected = 1 / ((1 / 600e3 - 100e-9) * scale + 100e-9)
+    assert trim_error.residue_rate(600e3, 500e3, 500e3, 0.45, design, 125) == pytest.approx(expected, rel=1e-12)
+    assert expected != pytest.approx(600e3 * 1.005 ** 0.45, rel=1e-5)
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, -1.0, 0.0, "5e5"])
+def test_residue_rate_refuses(bad):
+    with pytest.raises(ValueError):
+        trim_error.residue_rate(bad, 500e3, 500e3, 0.45, residue_design(0.0), 125)
+
+
+def test_residue_steps():
+    assert trim_error.residue_steps(500e3 * 1.005 ** 0.3, 500e3) == pytest.approx(0.3)
+    assert trim_error.residue_steps(500e3, 500e3 * 1.005 ** 0.3) == pytest.approx(-0.3)

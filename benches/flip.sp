@@ -1,0 +1,69 @@
+Leytherm flips over twelve periods: VC at each edge, dump levels and core ripple
+.include cells/leytherm.spice
+.include cells/leytherm_core.spice
+.include cells/schmitt.spice
+.param code=64 vstart=1 tramp=1n
+.include benches/harness.spice
+
+* VC starts mid-window; the first two periods are left to settle
+.ic v(xleytherm.vc)=0.6
+.tran 2n 40u
+.control
+set num_threads=1
+save v(up) v(vdd) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh) v(xleytherm.rtop) v(xleytherm.rbot)
++ v(xleytherm.xcore.xsteering.po) v(xleytherm.xcore.xsteering.no) v(xleytherm.xcore.vgl) v(xleytherm.xcore.vgh)
+run
+let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
+let vc = v(xleytherm.vc)
+let po_error = v(xleytherm.xcore.xsteering.po) - vc
+let no_error = v(xleytherm.xcore.xsteering.no) - vc
+let edge_l = vc - v(xleytherm.vl)
+let edge_h = vc - v(xleytherm.vh)
+let flips = 10
+let po_flip = vector(10)
+let no_flip = vector(10)
+let vc_l = vector(10)
+let vc_h = vector(10)
+foreach k 0 1 2 3 4 5 6 7 8 9
+  let n = $k + 3
+  meas tran tl when v(up)=$&vhalf rise=$&n
+  meas tran th when v(up)=$&vhalf fall=$&n
+  * the source returns to VC as UP rises, the sink as it falls: each node 5 ns before,
+  * against VC at the flip
+  let tlb = tl - 5n
+  let thb = th - 5n
+  meas tran po_before find v(xleytherm.xcore.xsteering.po) at=$&tlb
+  meas tran no_before find v(xleytherm.xcore.xsteering.no) at=$&thb
+  meas tran vc_at_l find vc at=$&tl
+  meas tran vc_at_h find vc at=$&th
+  meas tran el find edge_l at=$&tl
+  meas tran eh find edge_h at=$&th
+  let po_flip[$k] = po_before - vc_at_l
+  let no_flip[$k] = no_before - vc_at_h
+  let vc_l[$k] = el
+  let vc_h[$k] = eh
+end
+meas tran t3 when v(up)=$&vhalf rise=3
+meas tran t13 when v(up)=$&vhalf rise=13
+let po_flip_mv = 1e3*vecmax(abs(po_flip))
+let no_flip_mv = 1e3*vecmax(abs(no_flip))
+let vc_edge_l_mv = 1e3*mean(vc_l)
+let vc_edge_h_mv = 1e3*mean(vc_h)
+let vc_edge_l_spread_mv = 1e3*(vecmax(vc_l) - vecmin(vc_l))
+let vc_edge_h_spread_mv = 1e3*(vecmax(vc_h) - vecmin(vc_h))
+print po_flip_mv no_flip_mv
+print vc_edge_l_mv vc_edge_h_mv vc_edge_l_spread_mv vc_edge_h_spread_mv
+
+* core current ripple and the replica nodes over the same ten whole periods
+let string = v(xleytherm.rtop) - v(xleytherm.rbot)
+meas tran string_max max string from=$&t3 to=$&t13
+meas tran string_min min string from=$&t3 to=$&t13
+meas tran string_avg avg string from=$&t3 to=$&t13
+meas tran vgl_pp pp v(xleytherm.xcore.vgl) from=$&t3 to=$&t13
+meas tran vgh_pp pp v(xleytherm.xcore.vgh) from=$&t3 to=$&t13
+let core_ripple_pct = 100*(string_max - string_min)/string_avg
+let vgl_pp_mv = 1e3*vgl_pp
+let vgh_pp_mv = 1e3*vgh_pp
+print core_ripple_pct vgl_pp_mv vgh_pp_mv
+.endc
+.end
