@@ -29,8 +29,8 @@ vqhigh vc vch dc 0
 
 * the comparator as schmitt wires it, with each loop closed
 xbias vdd 0 pbias pcas ibl ibh comparator_bias
-xlow vdd 0 vcl vl ibl setl vgl vgl threshold_low
-xhigh vdd 0 vch vh ibh reseth vgh vgh threshold_high
+xlow vdd 0 vcl vl ibl setl vgl vgl rl rl threshold_low
+xhigh vdd 0 vch vh ibh reseth vgh vgh rh rh threshold_high
 xlatch vdd 0 setl reseth up upb sr_latch
 
 * steering switch gates and the output buffer on the phase, as in the macro
