@@ -68,24 +68,24 @@ foreach case 0 1 2 3
   option temp = $tnow
 
   * DC crossing: the VC at which each decision crosses half the supply, found on a
-  * 1 mV sweep and read again on a 0.05 mV one around it
+  * 2 mV sweep and read again on a 0.05 mV one around it
   alter vofs dc = 0
-  dc vofs -0.47 -0.43 1m
+  dc vofs -0.5 -0.4 2m
   let vmid = 0.5*$vnow
   meas dc xl when v(setl)=$&vmid fall=1
-  let xa = xl - 1m
-  let xb = xl + 1m
+  let xa = xl - 2m
+  let xb = xl + 2m
   dc vofs $&xa $&xb 0.05m
   let vmid = 0.5*$vnow
   meas dc xl when v(setl)=$&vmid fall=1
   let cross = xl + 0.85
   let const.results[8*$case] = 1e3*(cross - v(vl)[0])
   set vlcross = "$&cross"
-  dc vofs -0.07 -0.03 1m
+  dc vofs -0.1 0 2m
   let vmid = 0.5*$vnow
   meas dc xh when v(reseth)=$&vmid rise=1
-  let xa = xh - 1m
-  let xb = xh + 1m
+  let xa = xh - 2m
+  let xb = xh + 2m
   dc vofs $&xa $&xb 0.05m
   let vmid = 0.5*$vnow
   meas dc xh when v(reseth)=$&vmid rise=1

@@ -38,23 +38,23 @@ op
 let vr = v(vdd)
 set vrun = "$&vr"
 
-* the VC at which each decision crosses half the supply, found on a 1 mV sweep and read
+* the VC at which each decision crosses half the supply, found on a 2 mV sweep and read
 * again on a 0.05 mV one around it
-dc vofs -0.47 -0.43 1m
+dc vofs -0.5 -0.4 2m
 let vmid = 0.5*$vrun
 meas dc xl when v(setl)=$&vmid fall=1
-let xa = xl - 1m
-let xb = xl + 1m
+let xa = xl - 2m
+let xb = xl + 2m
 dc vofs $&xa $&xb 0.05m
 let vmid = 0.5*$vrun
 meas dc xl when v(setl)=$&vmid fall=1
 let cross_l_mv = 1e3*(xl + 0.85 - v(vl)[0])
 print cross_l_mv
-dc vofs -0.07 -0.03 1m
+dc vofs -0.1 0 2m
 let vmid = 0.5*$vrun
 meas dc xh when v(reseth)=$&vmid rise=1
-let xa = xh - 1m
-let xb = xh + 1m
+let xa = xh - 2m
+let xb = xh + 2m
 dc vofs $&xa $&xb 0.05m
 let vmid = 0.5*$vrun
 meas dc xh when v(reseth)=$&vmid rise=1
