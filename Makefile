@@ -1,30 +1,47 @@
 # Leytherm build and test entry points
-PYTHON ?= python3
 CONFIG := signoff/leytherm.toml
+CORE_CONFIG := signoff/leytherm_core.toml
 
-.PHONY: rate test pytest generated signoff pending clean
+# Private Python environment for the scripts and tests; benches run python3 from PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: rate test pytest generated signoff pending plots clean
 
 # whole circuit at the typical corner, prints the rate
-rate:
+rate: $(VENV)/ready
 	signoff sim $(CONFIG) osc --corner tt
 
 # everything CI runs
 test: pending generated pytest signoff
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	touch $@
 
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
 # the committed trim resistor netlist must equal its generator's output
-generated:
+generated: $(VENV)/ready
 	$(PYTHON) cells/gen_trim_resistor.py
 	git diff --exit-code -- cells/trim_resistor.spice
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(VENV)/ready
 	signoff run $(CONFIG)
+
+# datasheet plots from the last sign-off run's logs; needs matplotlib
+plots: $(VENV)/ready
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec

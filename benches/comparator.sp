@@ -18,12 +18,11 @@ xpcc pc3 pcas pc2 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2
 xpcd pcas pcas pc3 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 bpcas pcas 0 i=0.15u*(temper+273.15)/300.15
 
-* VC: a triangle between 0.35 and 0.85 V at the slope of the nominal part at each temperature
-* (0.4 V/us at 27 C, PTAT), starting at its top; the control block sets its corners. vofs
-* moves it for the DC sweeps, and each threshold takes VC through its own ammeter, so the
-* charge it draws can be read.
-vramp ramp 0 pwl(0 0.85 1.25u 0.35 2.5u 0.85 3.75u 0.35 5u 0.85 6.25u 0.35)
-vofs vc ramp dc 0
+* VC from one source whose corners the control block sets: slow ramps through each tap for
+* the DC crossings, then a triangle between 0.35 and 0.85 V at the slope of the nominal part
+* at each temperature (0.4 V/us at 27 C, PTAT). Each threshold takes VC through its own
+* ammeter, so the charge it draws can be read.
+vramp vc 0 pwl(0 0.85 1.25u 0.35 2.5u 0.85 3.75u 0.35 5u 0.85 6.25u 0.35)
 vqlow vc vcl dc 0
 vqhigh vc vch dc 0
 
@@ -67,34 +66,59 @@ foreach case 0 1 2 3
   alter vddb dc = $vnow
   option temp = $tnow
 
-  * DC crossing: the VC at which each decision crosses half the supply, found on a
-  * 2 mV sweep and read again on a 0.05 mV one around it
-  alter vofs dc = 0
-  dc vofs -0.5 -0.4 2m
+  * DC crossing: VC ramped slowly through each tap from the side it comes from in use,
+  * first over 60 mV at 2 mV/us, then over 8 mV at 0.1 mV/us and 0.6 mV at 0.005 mV/us around it
   let vmid = 0.5*$vnow
-  meas dc xl when v(setl)=$&vmid fall=1
-  let xa = xl - 2m
-  let xb = xl + 2m
-  dc vofs $&xa $&xb 0.05m
+  let v0 = 0.43
+  let v1 = 0.37
+  alter @vramp[pwl] = [ 0 $&v0 2u $&v0 32u $&v1 ]
+  tran 20n 32u 0 100n
   let vmid = 0.5*$vnow
-  meas dc xl when v(setl)=$&vmid fall=1
-  let cross = xl + 0.85
-  let const.results[8*$case] = 1e3*(cross - v(vl)[0])
-  set vlcross = "$&cross"
-  dc vofs -0.1 0 2m
+  meas tran tx when v(setl)=$&vmid rise=1
+  meas tran xl find v(vc) at=$&tx
+  let v0 = xl + 4m
+  let v1 = xl - 4m
+  alter @vramp[pwl] = [ 0 $&v0 2u $&v0 82u $&v1 ]
+  tran 50n 82u 0 200n
   let vmid = 0.5*$vnow
-  meas dc xh when v(reseth)=$&vmid rise=1
-  let xa = xh - 2m
-  let xb = xh + 2m
-  dc vofs $&xa $&xb 0.05m
+  meas tran tx when v(setl)=$&vmid rise=1
+  meas tran xl find v(vc) at=$&tx
+  let v0 = xl + 0.3m
+  let v1 = xl - 0.3m
+  alter @vramp[pwl] = [ 0 $&v0 2u $&v0 122u $&v1 ]
+  tran 50n 122u 0 200n
   let vmid = 0.5*$vnow
-  meas dc xh when v(reseth)=$&vmid rise=1
-  let cross = xh + 0.85
-  let const.results[8*$case+1] = 1e3*(cross - v(vh)[0])
-  set vhcross = "$&cross"
+  meas tran tx when v(setl)=$&vmid rise=1
+  meas tran xl find v(vc) at=$&tx
+  meas tran vlt find v(vl) at=$&tx
+  let const.results[8*$case] = 1e3*(xl - vlt)
+  set vlcross = "$&xl"
+  let v0 = 0.77
+  let v1 = 0.83
+  alter @vramp[pwl] = [ 0 $&v0 2u $&v0 32u $&v1 ]
+  tran 20n 32u 0 100n
+  let vmid = 0.5*$vnow
+  meas tran tx when v(reseth)=$&vmid rise=1
+  meas tran xh find v(vc) at=$&tx
+  let v0 = xh - 4m
+  let v1 = xh + 4m
+  alter @vramp[pwl] = [ 0 $&v0 2u $&v0 82u $&v1 ]
+  tran 50n 82u 0 200n
+  let vmid = 0.5*$vnow
+  meas tran tx when v(reseth)=$&vmid rise=1
+  meas tran xh find v(vc) at=$&tx
+  let v0 = xh - 0.3m
+  let v1 = xh + 0.3m
+  alter @vramp[pwl] = [ 0 $&v0 2u $&v0 122u $&v1 ]
+  tran 50n 122u 0 200n
+  let vmid = 0.5*$vnow
+  meas tran tx when v(reseth)=$&vmid rise=1
+  meas tran xh find v(vc) at=$&tx
+  meas tran vht find v(vh) at=$&tx
+  let const.results[8*$case+1] = 1e3*(xh - vht)
+  set vhcross = "$&xh"
 
   * ramp from the top: lag on the second falling and rising passes, charge over the first rise and fall
-  alter vofs dc = 0
   let cycle = 1/(0.4e6*($tnow+273.15)/300.15)
   let t1 = 0.5*cycle
   let t2 = cycle

@@ -18,9 +18,8 @@ xpcc pc3 pcas pc2 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2
 xpcd pcas pcas pc3 vddb sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 bpcas pcas 0 i=0.15u*(temper+273.15)/300.15
 
-* VC at 0.85 V, moved by vofs for the sweeps
-vramp ramp 0 dc 0.85
-vofs vc ramp dc 0
+* VC from one source whose corners the control block sets
+vramp vc 0 pwl(0 0.85 1u 0.85)
 
 * the comparator as schmitt wires it, with each loop closed
 xbias vdd 0 pbias pcas ibl ibh comparator_bias
@@ -38,27 +37,56 @@ op
 let vr = v(vdd)
 set vrun = "$&vr"
 
-* the VC at which each decision crosses half the supply, found on a 2 mV sweep and read
-* again on a 0.05 mV one around it
-dc vofs -0.5 -0.4 2m
+* VC ramped slowly through each tap from the side it comes from in use, first over 60 mV
+* at 2 mV/us, then over 8 mV at 0.1 mV/us and 0.6 mV at 0.005 mV/us around it
+let v0 = 0.43
+let v1 = 0.37
+alter @vramp[pwl] = [ 0 $&v0 2u $&v0 32u $&v1 ]
+tran 20n 32u 0 100n
 let vmid = 0.5*$vrun
-meas dc xl when v(setl)=$&vmid fall=1
-let xa = xl - 2m
-let xb = xl + 2m
-dc vofs $&xa $&xb 0.05m
+meas tran tx when v(setl)=$&vmid rise=1
+meas tran xl find v(vc) at=$&tx
+let v0 = xl + 4m
+let v1 = xl - 4m
+alter @vramp[pwl] = [ 0 $&v0 2u $&v0 82u $&v1 ]
+tran 50n 82u 0 200n
 let vmid = 0.5*$vrun
-meas dc xl when v(setl)=$&vmid fall=1
-let cross_l_mv = 1e3*(xl + 0.85 - v(vl)[0])
+meas tran tx when v(setl)=$&vmid rise=1
+meas tran xl find v(vc) at=$&tx
+let v0 = xl + 0.3m
+let v1 = xl - 0.3m
+alter @vramp[pwl] = [ 0 $&v0 2u $&v0 122u $&v1 ]
+tran 50n 122u 0 200n
+let vmid = 0.5*$vrun
+meas tran tx when v(setl)=$&vmid rise=1
+meas tran xl find v(vc) at=$&tx
+meas tran vlt find v(vl) at=$&tx
+let cross_l_mv = 1e3*(xl - vlt)
 print cross_l_mv
-dc vofs -0.1 0 2m
+
+let v0 = 0.77
+let v1 = 0.83
+alter @vramp[pwl] = [ 0 $&v0 2u $&v0 32u $&v1 ]
+tran 20n 32u 0 100n
 let vmid = 0.5*$vrun
-meas dc xh when v(reseth)=$&vmid rise=1
-let xa = xh - 2m
-let xb = xh + 2m
-dc vofs $&xa $&xb 0.05m
+meas tran tx when v(reseth)=$&vmid rise=1
+meas tran xh find v(vc) at=$&tx
+let v0 = xh - 4m
+let v1 = xh + 4m
+alter @vramp[pwl] = [ 0 $&v0 2u $&v0 82u $&v1 ]
+tran 50n 82u 0 200n
 let vmid = 0.5*$vrun
-meas dc xh when v(reseth)=$&vmid rise=1
-let cross_h_mv = 1e3*(xh + 0.85 - v(vh)[0])
+meas tran tx when v(reseth)=$&vmid rise=1
+meas tran xh find v(vc) at=$&tx
+let v0 = xh - 0.3m
+let v1 = xh + 0.3m
+alter @vramp[pwl] = [ 0 $&v0 2u $&v0 122u $&v1 ]
+tran 50n 122u 0 200n
+let vmid = 0.5*$vrun
+meas tran tx when v(reseth)=$&vmid rise=1
+meas tran xh find v(vc) at=$&tx
+meas tran vht find v(vh) at=$&tx
+let cross_h_mv = 1e3*(xh - vht)
 print cross_h_mv
 .endc
 .end
