@@ -10,7 +10,7 @@ Leytherm flips over twelve periods: VC at each edge, dump levels and core ripple
 .tran 2n 40u
 .control
 set num_threads=1
-save v(up) v(vdd) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh) v(xleytherm.rtop) v(xleytherm.rbot)
+save v(xleytherm.up) v(vdd) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh) v(xleytherm.rtop) v(xleytherm.rbot)
 + v(xleytherm.xcore.xsteering.po) v(xleytherm.xcore.xsteering.no) v(xleytherm.xcore.vgl) v(xleytherm.xcore.vgh)
 run
 let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
@@ -26,8 +26,8 @@ let vc_l = vector(10)
 let vc_h = vector(10)
 foreach k 0 1 2 3 4 5 6 7 8 9
   let n = $k + 3
-  meas tran tl when v(up)=$&vhalf rise=$&n
-  meas tran th when v(up)=$&vhalf fall=$&n
+  meas tran tl when v(xleytherm.up)=$&vhalf rise=$&n
+  meas tran th when v(xleytherm.up)=$&vhalf fall=$&n
   * the source returns to VC as UP rises, the sink as it falls: each node 5 ns before,
   * against VC at the flip
   let tlb = tl - 5n
@@ -43,8 +43,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   let vc_l[$k] = el
   let vc_h[$k] = eh
 end
-meas tran t3 when v(up)=$&vhalf rise=3
-meas tran t13 when v(up)=$&vhalf rise=13
+meas tran t3 when v(xleytherm.up)=$&vhalf rise=3
+meas tran t13 when v(xleytherm.up)=$&vhalf rise=13
 let po_flip_mv = 1e3*vecmax(abs(po_flip))
 let no_flip_mv = 1e3*vecmax(abs(no_flip))
 let vc_edge_l_mv = 1e3*mean(vc_l)

@@ -30,7 +30,7 @@ set full = "$&vfull"
 * reference: supply steady, operating point solved with VC held at zero and checked, then
 * the same average over two whole periods after the first two
 alter @vdd[pwl] = [ 0 $full 1 $full ]
-tran 20n 16u
+tran 20n 24u
 let string = v(xleytherm.rtop) - v(xleytherm.rbot)
 let op_string = string[0]
 let op_amp_error = v(xleytherm.rsense)[0] - v(xleytherm.xptat.e1)[0]

@@ -10,7 +10,7 @@ Leytherm rate over the supply range
 .tran 2n 16u
 .control
 set num_threads=1
-save v(out) v(up) v(xleytherm.vc)
+save v(out) v(xleytherm.up) v(xleytherm.vc)
 let supply = vector(3)
 let supply[0] = 1.62
 let supply[1] = 1.8
@@ -35,8 +35,8 @@ foreach index 0 1 2
   let periods[2] = t6 - t5
   let periods[3] = t7 - t6
   * kick: VC's step in the first 50 ns after each flip beyond the new ramp, third flips
-  meas tran tl when v(up)=$&vhalf rise=3
-  meas tran th when v(up)=$&vhalf fall=3
+  meas tran tl when v(xleytherm.up)=$&vhalf rise=3
+  meas tran th when v(xleytherm.up)=$&vhalf fall=3
   let tlk = tl + 50n
   let tlr = tl + 150n
   let thk = th + 50n
