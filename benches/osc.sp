@@ -5,35 +5,35 @@ Leytherm output rate at the nominal trim code
 .param code=64 vstart=1 tramp=1n
 .include benches/harness.spice
 
-* VC starts mid-window; the first two periods are left to settle
+* VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 2n 16u
+.tran 2n 22u
 .control
 set num_threads=1
 save v(out) v(tk) v(vdd) v(xleytherm.rtop) v(xleytherm.rbot)
 run
 let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
+meas tran t2 when v(out)=$&vhalf rise=2
 meas tran t3 when v(out)=$&vhalf rise=3
 meas tran t4 when v(out)=$&vhalf rise=4
 meas tran t5 when v(out)=$&vhalf rise=5
 meas tran t6 when v(out)=$&vhalf rise=6
-meas tran t7 when v(out)=$&vhalf rise=7
 let periods = vector(4)
-let periods[0] = t4 - t3
-let periods[1] = t5 - t4
-let periods[2] = t6 - t5
-let periods[3] = t7 - t6
-let freq_khz = 4/(t7-t3)/1e3
+let periods[0] = t3 - t2
+let periods[1] = t4 - t3
+let periods[2] = t5 - t4
+let periods[3] = t6 - t5
+let freq_khz = 4/(t6-t2)/1e3
 let ptat_ratio = freq_khz/(500*v(tk)[0]/300.15)
 let period_spread_pct = 100*(vecmax(periods) - vecmin(periods))/mean(periods)
 print freq_khz ptat_ratio period_spread_pct
 
 * core current ripple over the same whole periods, from the voltage across the whole string
 let string = v(xleytherm.rtop) - v(xleytherm.rbot)
-meas tran string_max max string from=$&t3 to=$&t7
-meas tran string_min min string from=$&t3 to=$&t7
-meas tran string_avg avg string from=$&t3 to=$&t7
+meas tran string_max max string from=$&t2 to=$&t6
+meas tran string_min min string from=$&t2 to=$&t6
+meas tran string_avg avg string from=$&t2 to=$&t6
 let core_ripple_pct = 100*(string_max - string_min)/string_avg
 print core_ripple_pct
 .endc

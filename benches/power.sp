@@ -5,19 +5,19 @@ Leytherm power from VDD and VREF over whole periods
 .param code=64 vstart=1 tramp=1n
 .include benches/harness.spice
 
-* VC starts mid-window; the first two periods are left to settle
+* VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 2n 16u
+.tran 2n 22u
 .control
 set num_threads=1
 save v(out) v(vdd) v(vrefs) vdd#branch vrefsrc#branch
 run
 let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
-meas tran t3 when v(out)=$&vhalf rise=3
-meas tran t7 when v(out)=$&vhalf rise=7
-meas tran ivdd avg vdd#branch from=$&t3 to=$&t7
-meas tran iref avg vrefsrc#branch from=$&t3 to=$&t7
+meas tran t2 when v(out)=$&vhalf rise=2
+meas tran t6 when v(out)=$&vhalf rise=6
+meas tran ivdd avg vdd#branch from=$&t2 to=$&t6
+meas tran iref avg vrefsrc#branch from=$&t2 to=$&t6
 let vdd_uw = -ivdd*vfull*1e6
 let vref_uw = -iref*v(vrefs)[length(v(vrefs))-1]*1e6
 let total_uw = vdd_uw + vref_uw

@@ -5,9 +5,9 @@ Leytherm rate over the supply range
 .param code=64 vstart=1 tramp=1n
 .include benches/harness.spice
 
-* VC starts mid-window; the first two periods are left to settle
+* VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 2n 16u
+.tran 2n 22u
 .control
 set num_threads=1
 save v(out) v(xleytherm.up) v(xleytherm.vc)
@@ -24,18 +24,18 @@ foreach index 0 1 2
   alter @vdd[pwl] = [ 0 $&vnow 1 $&vnow ]
   run
   let vhalf = 0.5*const.supply[$index]
+  meas tran t2 when v(out)=$&vhalf rise=2
   meas tran t3 when v(out)=$&vhalf rise=3
   meas tran t4 when v(out)=$&vhalf rise=4
   meas tran t5 when v(out)=$&vhalf rise=5
   meas tran t6 when v(out)=$&vhalf rise=6
-  meas tran t7 when v(out)=$&vhalf rise=7
   let periods = vector(4)
-  let periods[0] = t4 - t3
-  let periods[1] = t5 - t4
-  let periods[2] = t6 - t5
-  let periods[3] = t7 - t6
+  let periods[0] = t3 - t2
+  let periods[1] = t4 - t3
+  let periods[2] = t5 - t4
+  let periods[3] = t6 - t5
   * kick: VC's step in the first 50 ns after each flip beyond the new ramp, third flips
-  meas tran tl when v(xleytherm.up)=$&vhalf rise=3
+  meas tran tl when v(xleytherm.up)=$&vhalf rise=2
   meas tran th when v(xleytherm.up)=$&vhalf fall=3
   let tlk = tl + 50n
   let tlr = tl + 150n
@@ -49,7 +49,7 @@ foreach index 0 1 2
   meas tran vch150 find v(xleytherm.vc) at=$&thr
   let const.kick_l[$index] = 1e3*((vcl50 - vcl) - (vcl150 - vcl50)/2)
   let const.kick_h[$index] = 1e3*((vch50 - vch) - (vch150 - vch50)/2)
-  let const.freq[$index] = 4/(t7-t3)
+  let const.freq[$index] = 4/(t6-t2)
   let const.spread[$index] = 100*(vecmax(periods) - vecmin(periods))/mean(periods)
 end
 setplot const

@@ -5,18 +5,18 @@ Leytherm untrimmed rate at the nominal trim code, one mismatch sample
 .param code=64 vstart=1 tramp=1n
 .include benches/harness.spice
 
-* VC starts mid-window; the first two periods are left to settle
+* VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 2n 16u
+.tran 2n 22u
 .control
 set num_threads=1
 save v(out) v(vdd)
 run
 let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
-meas tran t3 when v(out)=$&vhalf rise=3
-meas tran t7 when v(out)=$&vhalf rise=7
-let freq_khz = 4/(t7-t3)/1e3
+meas tran t2 when v(out)=$&vhalf rise=2
+meas tran t6 when v(out)=$&vhalf rise=6
+let freq_khz = 4/(t6-t2)/1e3
 print freq_khz
 .endc
 .end

@@ -4,17 +4,17 @@ from . import spice
 
 NOMINAL = 64
 INTEGRATOR_UNITS = 8
-TRAN = "tran 2n 16u"
+TRAN = "tran 2n 22u"
 
-# Periods 3 to 7 after the operating point, so the loops have settled
+# Periods 2 to 6 after the operating point, so the loops have settled
 RATE = """let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
-let t3 = -1
-let t7 = -1
-meas tran t3 when v(out)=$&vhalf rise=3
-meas tran t7 when v(out)=$&vhalf rise=7
-if t3 > 0 and t7 > t3
-  let rate_hz = 4/(t7-t3)
+let t2 = -1
+let t6 = -1
+meas tran t2 when v(out)=$&vhalf rise=2
+meas tran t6 when v(out)=$&vhalf rise=6
+if t2 > 0 and t6 > t2
+  let rate_hz = 4/(t6-t2)
 else
   let rate_hz = -1
 end
@@ -51,7 +51,7 @@ class Part:
         self.capacitance = [values[name] for name in names]
 
     def rate(self, temp_c, code, scale=1.0):
-        """OUT rate in Hz over periods 3 to 7 after the operating point, with VC mid-window."""
+        """OUT rate in Hz over periods 2 to 6 after the operating point, with VC mid-window."""
         commands = [f"option temp={temp_c}"]
         commands += [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(code))]
         commands += [f"alter c.xleytherm.xint.xc{unit}.c1 = {value * scale:.6e}"
@@ -59,7 +59,7 @@ class Part:
         commands += [TRAN, RATE]
         rate = self.session.figures("\n".join(commands), ["rate_hz"])["rate_hz"]
         if rate <= 0:
-            raise RuntimeError(f"OUT gave fewer than seven edges in 16 us at {temp_c} C, code {code}, integrator x{scale}")
+            raise RuntimeError(f"OUT gave fewer than six edges in 22 us at {temp_c} C, code {code}, integrator x{scale}")
         return rate
 
     def close(self):
