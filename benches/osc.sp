@@ -29,11 +29,12 @@ let ptat_ratio = freq_khz/(500*v(tk)[0]/300.15)
 let period_spread_pct = 100*(vecmax(periods) - vecmin(periods))/mean(periods)
 print freq_khz ptat_ratio period_spread_pct
 
-* core current ripple over the same whole periods, from the voltage across the whole string
+* core current ripple over the last two whole periods, from the voltage across the whole
+* string; the earlier ones still carry the core loop's settling from the operating point
 let string = v(xleytherm.rtop) - v(xleytherm.rbot)
-meas tran string_max max string from=$&t2 to=$&t6
-meas tran string_min min string from=$&t2 to=$&t6
-meas tran string_avg avg string from=$&t2 to=$&t6
+meas tran string_max max string from=$&t4 to=$&t6
+meas tran string_min min string from=$&t4 to=$&t6
+meas tran string_avg avg string from=$&t4 to=$&t6
 let core_ripple_pct = 100*(string_max - string_min)/string_avg
 print core_ripple_pct
 .endc
