@@ -16,8 +16,8 @@ TRIM_TEMP_C = 27.0
 # Typical comparator at each temperature, from the comparator bench at tt on the schematic:
 # the sum of both thresholds' lags (lag_l_ns + lag_h_ns) and the charge that both draw
 # from VC over a half period (charge_l_fc + charge_h_fc).
-TYPICAL_LAG_NS = {-40.0: 0.0, 27.0: 0.0, 125.0: 0.0}
-TYPICAL_CHARGE_FC = {-40.0: 0.0, 27.0: 0.0, 125.0: 0.0}
+TYPICAL_LAG_NS = {-40.0: 119.328, 27.0: 110.744, 125.0: 115.986}
+TYPICAL_CHARGE_FC = {-40.0: 134.328, 27.0: 139.076, 125.0: 147.170}
 
 # Core amplifier input-referred offset sigma and the input device that trim_error offsets
 CORE_OFFSET_SIGMA_V = 0.0
