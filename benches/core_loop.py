@@ -7,10 +7,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from leytherm import spice  # noqa: E402
+from leytherm import core, spice  # noqa: E402
+from leytherm.resistors import parse_trim_resistor  # noqa: E402
 
 NOMINAL_CODE = 64
-COPIES = 8
 
 # Every drain on PBIAS inside the core (the amplifier output pair and the start-up pull-down)
 # moves to a new port, so the probe sits between the amplifier and all the gates it drives.
@@ -42,59 +42,72 @@ def split_core(netlist_text):
     return "\n".join(opened), moved
 
 
-def loop_deck(header, netlist, opened, vdd):
-    copies = []
-    for index in range(COPIES):
-        copies += [
-            f"xla{index} la{index} pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-            f"xlb{index} lb{index} pbias la{index} vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-            f"xlc{index} load pcas lb{index} vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58",
-        ]
-    levels = spice.bits(NOMINAL_CODE)
+CODES = (NOMINAL_CODE, 127, 0)
+FIGURES = ("copy_ua", "dc_gain_db", "dc_phase_deg", "unity_hz", "unity_phase_deg")
+NODES = {"RTOP": "rtop", "RSENSE": "rsense", "RBOT": "rbot", "PBIAS": "pbias", "PCAS": "pcas"}
+
+
+def tian(voltage_run, current_run):
+    """Return ratio from the two injections of Tian's method, as an ngspice expression."""
+    v = voltage_run
+    i = current_run
+    return (f"-1/(1-1/(2*({v}.i(vprobe)*{i}.v(loop)-{v}.v(loop)*{i}.i(vprobe))"
+            f"+{v}.v(loop)+{i}.i(vprobe)))")
+
+
+def loop_deck(header, netlist, opened, vdd, hints=None, codes=CODES):
+    """Deck that breaks the loop at each code in turn. Plots op<n>, ac<2n-1> and ac<2n> belong to the n-th code."""
+    values = dict(hints or {})
+    values.setdefault("pbias", vdd - 0.95)
+    values["loop"] = values["pbias"]
     lines = [
         "core loop gain, Tian's method at the amplifier output",
         f".include {header}",
         f".include {netlist}",
         opened,
         f"vdd vdd 0 {vdd}",
-        *(f"vt{bit} trim{bit} 0 {level * vdd}" for bit, level in enumerate(levels)),
-        "xdut vdd 0 pbias pcas rtop rbot loop ptat_core_open",
-        "xtrim rtop rbot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor",
+        *(f"vt{bit} trim{bit} 0 {level * vdd}" for bit, level in enumerate(spice.bits(codes[0]))),
+        "xdut vdd 0 pbias pcas rtop rsense rbot loop ptat_core_open",
+        "xtrim rtop rsense rbot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor",
         "* probe: the voltage source carries the loop, the current source injects at the amplifier side",
         "vprobe loop pbias dc 0 ac 1",
         "iprobe 0 loop dc 0 ac 0",
         "* unit copies elsewhere load PBIAS and PCAS with their gates",
         "vload load 0 0.9",
-        *copies,
-        f".nodeset v(pbias)={vdd - 0.98:.3f} v(loop)={vdd - 0.98:.3f} v(pcas)={vdd - 1.25:.3f}",
-        f"+ v(xdut.da)={vdd - 0.98:.3f} v(xdut.tail)=0.27 v(xdut.nbias)=0.6 v(xdut.sx)=0.02",
-        f"+ v(rtop)={0.675 + (1.8 - vdd) * 0.65:.3f} v(rbot)={0.62 + (1.8 - vdd) * 0.7:.3f}",
-        f"+ v(xdut.e1)={0.675 + (1.8 - vdd) * 0.65:.3f} v(xtrim.f0)={0.675 + (1.8 - vdd) * 0.65:.3f}",
-        f"+ v(xtrim.t127)={0.66 + (1.8 - vdd) * 0.65:.3f} v(xtrim.t64)={0.62 + (1.8 - vdd) * 0.7:.3f}",
+        *core.unit_copies(),
+        *core.nodeset_lines(values),
         ".control",
         "set num_threads=1",
-        "op",
-        "let core_ua = 1e6*abs(@m.xlb0.msky130_fd_pr__pfet_01v8_lvt[id])",
-        "echo \"copy_ua = $&core_ua\"",
-        "ac dec 40 10 100meg",
-        "alter vprobe ac = 0",
-        "alter iprobe ac = 1",
-        "ac dec 40 10 100meg",
-        "let loop_gain = -1/(1-1/(2*(ac1.i(vprobe)*ac2.v(loop)-ac1.v(loop)*ac2.i(vprobe))+ac1.v(loop)+ac2.i(vprobe)))",
-        "let gain_db = db(loop_gain)",
-        "let phase_deg = 180/pi*cph(loop_gain)",
-        "meas ac unity when gain_db=0 fall=1",
-        "meas ac phase_at_unity find phase_deg when gain_db=0 fall=1",
-        "let dc_gain = gain_db[0]",
-        "let dc_phase = phase_deg[0]",
-        "echo \"dc_gain_db = $&dc_gain\"",
-        "echo \"dc_phase_deg = $&dc_phase\"",
-        "echo \"unity_hz = $&unity\"",
-        "echo \"unity_phase_deg = $&phase_at_unity\"",
-        ".endc",
-        ".end",
-        "",
     ]
+    for number, code in enumerate(codes, start=1):
+        voltage_run, current_run = f"ac{2 * number - 1}", f"ac{2 * number}"
+        suffix = f"_c{code}"
+        lines += [f"alter vt{bit} dc = {level * vdd}" for bit, level in enumerate(spice.bits(code))]
+        lines += [
+            "alter vprobe ac = 1",
+            "alter iprobe ac = 0",
+            "op",
+            f"let core_ua = 1e6*abs(@m.xlb0.msky130_fd_pr__pfet_01v8_lvt[id])",
+            f"echo \"copy_ua{suffix} = $&core_ua\"",
+            "ac dec 40 10 100meg",
+            "alter vprobe ac = 0",
+            "alter iprobe ac = 1",
+            "ac dec 40 10 100meg",
+            f"let loop_gain = {tian(voltage_run, current_run)}",
+            "let gain_db = db(loop_gain)",
+            "let phase_deg = 180/pi*cph(loop_gain)",
+            "let unity = -1",
+            "let phase_at_unity = 0",
+            "meas ac unity when gain_db=0 fall=1",
+            "meas ac phase_at_unity find phase_deg when gain_db=0 fall=1",
+            "let dc_gain = gain_db[0]",
+            "let dc_phase = phase_deg[0]",
+            f"echo \"dc_gain_db{suffix} = $&dc_gain\"",
+            f"echo \"dc_phase_deg{suffix} = $&dc_phase\"",
+            f"echo \"unity_hz{suffix} = $&unity\"",
+            f"echo \"unity_phase_deg{suffix} = $&phase_at_unity\"",
+        ]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -115,15 +128,25 @@ def margin(values):
 def main():
     header, netlist, workdir = spice.signoff_environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    opened, moved = split_core(netlist.read_text())
-    names = ["copy_ua", "dc_gain_db", "dc_phase_deg", "unity_hz", "unity_phase_deg"]
-    values = spice.run(loop_deck(header, netlist, opened, vdd), workdir, "core_loop", names)
-    phase_margin, unity_khz = margin(values)
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    text = netlist.read_text()
+    opened, moved = split_core(text)
+    hints = core.hints(parse_trim_resistor(text), vdd, temp_c, NOMINAL_CODE, NODES)
+    names = [f"{name}_c{code}" for code in CODES for name in FIGURES]
+    values = spice.run(loop_deck(header, netlist, opened, vdd, hints), workdir, "core_loop", names)
     print(f"moved_drains = {moved}")
-    print(f"copy_ua = {values['copy_ua']:.4g}")
-    print(f"dc_gain_db = {values['dc_gain_db']:.2f}")
-    print(f"phase_margin_deg = {phase_margin:.2f}")
-    print(f"ugf_khz = {unity_khz:.3f}")
+    margins = {}
+    unity = {}
+    for code in CODES:
+        found = {name: values[f"{name}_c{code}"] for name in FIGURES}
+        margins[code], unity[code] = margin(found)
+        print(f"copy_ua_c{code} = {found['copy_ua']:.4g}")
+        print(f"dc_gain_db_c{code} = {found['dc_gain_db']:.2f}")
+        print(f"phase_margin_deg_c{code} = {margins[code]:.2f}")
+        print(f"ugf_khz_c{code} = {unity[code]:.3f}")
+    print(f"dc_gain_db = {values[f'dc_gain_db_c{NOMINAL_CODE}']:.2f}")
+    print(f"ugf_khz = {unity[NOMINAL_CODE]:.3f}")
+    print(f"phase_margin_deg = {min(margins.values()):.2f}")
 
 
 if __name__ == "__main__":

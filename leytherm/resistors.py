@@ -32,7 +32,8 @@ GENERIC_TC2 = 8.443e-7
 # The generic card sets no tnom, so ngspice's default of 27 C applies.
 GENERIC_TNOM = 27.0
 
-REQUIRED_PORTS = ("RTOP", "RBOT")
+REQUIRED_PORTS = ("RTOP", "RSENSE", "RBOT")
+SENSE_PORT = "RSENSE"
 
 
 def _finite(value, name):
@@ -140,8 +141,8 @@ class Resistor:
 
 @dataclass(frozen=True)
 class TrimResistor:
-    """A parsed trim_resistor subcircuit. switches maps each code to the node pairs its
-    closed tap switch joins."""
+    """A parsed trim_resistor subcircuit. switches maps each code to the node pair its
+    closed tap switch joins, the string tap and RSENSE."""
 
     name: str
     ports: tuple
@@ -150,6 +151,11 @@ class TrimResistor:
 
     def resistors_named(self, prefix):
         return [resistor for resistor in self.resistors if resistor.name.upper().startswith(prefix)]
+
+    def tap(self, code):
+        """String node that the switch of this code senses."""
+        first, second = self.switches[code]
+        return second if first == SENSE_PORT else first
 
 
 @dataclass(frozen=True)
@@ -305,6 +311,22 @@ def parse_trim_resistor(text, name="trim_resistor"):
         extra = sorted(set(switches) - expected)[:5]
         raise ValueError(f"tap switches must cover codes 0 to {CODES - 1} (absent {absent}, extra {extra})")
 
+    # Every switch is a Kelvin connection from one string node to RSENSE
+    string_nodes = {node for resistor in resistors for node in resistor.nodes}
+    sensed = {}
+    for code, pairs in switches.items():
+        pair = next(iter(pairs))
+        if SENSE_PORT not in pair:
+            raise ValueError(f"tap switch of code {code} does not reach {SENSE_PORT}")
+        tap = next(node for node in pair if node != SENSE_PORT)
+        if tap not in string_nodes:
+            raise ValueError(f"tap switch of code {code} senses {tap}, which is not on the string")
+        if tap in sensed:
+            raise ValueError(f"codes {sensed[tap]} and {code} sense the same node {tap}")
+        sensed[tap] = code
+    if SENSE_PORT in string_nodes:
+        raise ValueError(f"{SENSE_PORT} is a resistor node, so the sensed tap would carry current")
+
     return TrimResistor(
         name=name,
         ports=ports,
@@ -327,32 +349,23 @@ def _check_code(code):
     return int(code)
 
 
-def _network_resistance(trim, conductances, code):
-    parent = {}
+def _string_solution(trim, conductances):
+    """Node voltages of the string for 1 A into RTOP with RBOT grounded, as a dict.
 
-    def find(node):
-        parent.setdefault(node, node)
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    drain, source = trim.switches[code]
-    parent[find(drain)] = find(source)
-
-    top = find("RTOP")
-    bottom = find("RBOT")
-    if top == bottom:
-        raise ValueError(f"code {code} shorts RTOP to RBOT")
-
-    # Keep the part of the network that RTOP reaches
+    No switch carries current, so the network is the resistors alone.
+    """
+    top, bottom = "RTOP", "RBOT"
     neighbours = {}
-    for resistor, conductance in zip(trim.resistors, conductances):
-        first, second = (find(node) for node in resistor.nodes)
+    for resistor in trim.resistors:
+        first, second = resistor.nodes
         if first == second:
             continue
         neighbours.setdefault(first, []).append(second)
         neighbours.setdefault(second, []).append(first)
+    if top not in neighbours or bottom not in neighbours:
+        raise ValueError("RTOP and RBOT must both be resistor nodes")
+
+    # Keep the part of the network that RTOP reaches
     reached = {top}
     frontier = [top]
     while frontier:
@@ -362,14 +375,14 @@ def _network_resistance(trim, conductances, code):
                 reached.add(other)
                 frontier.append(other)
     if bottom not in reached:
-        raise ValueError(f"code {code} leaves RTOP and RBOT unconnected")
+        raise ValueError("the string leaves RTOP and RBOT unconnected")
 
     # Nodal solve with RBOT grounded and 1 A into RTOP
     # Solve sparse, because dense solves of this size took 0.2 s each under threaded BLAS
     index = {node: position for position, node in enumerate(sorted(reached - {bottom}))}
     rows, columns, values = [], [], []
     for resistor, conductance in zip(trim.resistors, conductances):
-        first, second = (find(node) for node in resistor.nodes)
+        first, second = resistor.nodes
         if first == second or first not in reached:
             continue
         for node, other in ((first, second), (second, first)):
@@ -384,9 +397,21 @@ def _network_resistance(trim, conductances, code):
     matrix = sparse.csc_matrix((values, (rows, columns)), shape=(len(index), len(index)))
     current = np.zeros(len(index))
     current[index[top]] = 1.0
-    resistance = float(spsolve(matrix, current)[index[top]])
+    solution = spsolve(matrix, current)
+    if not np.all(np.isfinite(solution)):
+        raise ValueError("the string gives no finite solution")
+    voltages = {node: float(solution[position]) for node, position in index.items()}
+    voltages[bottom] = 0.0
+    return voltages
+
+
+def _tap_resistance(trim, voltages, code):
+    tap = trim.tap(code)
+    if tap not in voltages:
+        raise ValueError(f"code {code} senses {tap}, which RTOP does not reach")
+    resistance = voltages[tap]
     if not math.isfinite(resistance) or resistance <= 0:
-        raise ValueError(f"code {code} gives no finite resistance")
+        raise ValueError(f"code {code} gives no positive resistance")
     return resistance
 
 
@@ -394,19 +419,30 @@ def _conductances(trim, temp_c, corner, process, xhigh_tc):
     return [1.0 / resistor.resistance(temp_c, corner, process, xhigh_tc) for resistor in trim.resistors]
 
 
-def code_resistance(trim, code, temp_c, corner="nom", process="tt", xhigh_tc=True):
-    """Resistance in ohms from RTOP to RBOT at one code, from the card formulas.
+def string_voltages(trim, temp_c, corner="nom", process="tt", xhigh_tc=True):
+    """Voltage of every string node over the string current, RBOT at zero, from the card formulas."""
+    return _string_solution(trim, _conductances(trim, temp_c, corner, process, xhigh_tc))
 
-    The closed tap switch counts as a short, so its resistance is not included.
+
+def code_resistance(trim, code, temp_c, corner="nom", process="tt", xhigh_tc=True):
+    """Sensed resistance in ohms at one code, from the card formulas: the voltage from the
+    tap that the code senses to RBOT over the current that enters RTOP.
+
+    The switch carries no current, so its resistance is not part of it.
     """
     code = _check_code(code)
-    return _network_resistance(trim, _conductances(trim, temp_c, corner, process, xhigh_tc), code)
+    return _tap_resistance(trim, string_voltages(trim, temp_c, corner, process, xhigh_tc), code)
 
 
 def code_resistances(trim, temp_c, corner="nom", process="tt", xhigh_tc=True):
     """code_resistance for every code, as an array indexed by code."""
-    conductances = _conductances(trim, temp_c, corner, process, xhigh_tc)
-    return np.array([_network_resistance(trim, conductances, code) for code in range(CODES)])
+    voltages = string_voltages(trim, temp_c, corner, process, xhigh_tc)
+    return np.array([_tap_resistance(trim, voltages, code) for code in range(CODES)])
+
+
+def string_resistance(trim, temp_c, corner="nom", process="tt", xhigh_tc=True):
+    """Whole string from RTOP to RBOT in ohms, which sets the headroom at RTOP."""
+    return string_voltages(trim, temp_c, corner, process, xhigh_tc)["RTOP"]
 
 
 # Restoring the xhigh coefficient for ngspice

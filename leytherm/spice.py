@@ -40,24 +40,41 @@ def signoff_environment():
 
 def run(deck_text, workdir, name, names, minutes=20):
     """Write deck_text to workdir/name.sp, run ngspice on it and return the named figures."""
+    return parse_figures(simulate(deck_text, workdir, name, minutes), names)
+
+
+def simulate(deck_text, workdir, name, minutes=20):
+    """Write deck_text to workdir/name.sp, run ngspice on it and return its log."""
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
+    # stderr joins stdout so that ngspice's notes stay beside the analysis that made them
     result = subprocess.run(
         ["ngspice", "-b", str(deck)],
         cwd=workdir,
-        capture_output=True,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
         text=True,
         timeout=60 * minutes,
     )
-    log = result.stdout + result.stderr
+    log = result.stdout
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited {result.returncode} on {deck}")
     errors = [line for line in log.splitlines() if FAILURE.search(line) and "warning" not in line.lower()]
     if errors:
         raise RuntimeError(f"ngspice reported on {deck}: {errors[0].strip()}")
-    return parse_figures(log, names)
+    return log
+
+
+def node_voltages(text):
+    """Node voltages from the lines of a 'print all' after an operating point; branch currents are left out."""
+    voltages = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*([^\s=#]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and "#" not in line:
+            voltages[match.group(1).lower()] = float(match.group(2))
+    return voltages
 
 
 def bits(code):
