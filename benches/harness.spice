@@ -42,12 +42,18 @@ xleytherm vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 out leytherm
 cpad out 0 50f
 
 * Operating-point hints for the core, which has a second, non-conducting solution and a
-* false one in res_xhigh_po. Runs from zero (uic) do not use them.
-.nodeset v(xleytherm.pbias)={vdd-0.98} v(xleytherm.pcas)={vdd-1.25}
-+ v(xleytherm.xptat.da)={vdd-0.98} v(xleytherm.xptat.tail)=0.27 v(xleytherm.xptat.nbias)=0.6
-+ v(xleytherm.xptat.sx)=0.02 v(xleytherm.xptat.d1)={vdd-0.35} v(xleytherm.xptat.d2)={vdd-0.35}
-+ v(xleytherm.rtop)={0.675+(1.8-vdd)*0.65} v(xleytherm.rbot)={0.62+(1.8-vdd)*0.7}
-+ v(xleytherm.xptat.e1)={0.675+(1.8-vdd)*0.65} v(xleytherm.xtrim.f0)={0.675+(1.8-vdd)*0.65}
+* false one in res_xhigh_po. Runs from zero (uic) do not use them. Every node of the string
+* near the nominal code gets one.
+.nodeset v(xleytherm.pbias)={vdd-0.95} v(xleytherm.pcas)={vdd-1.17}
++ v(xleytherm.xptat.da)={vdd-0.95} v(xleytherm.xptat.nbias)=0.555
++ v(xleytherm.xptat.sxa)=0.01 v(xleytherm.xptat.d1)={vdd-0.58} v(xleytherm.xptat.d2)={vdd-0.58}
++ v(xleytherm.xptat.mpb_2)={vdd-0.58} v(xleytherm.xptat.tail)={0.302+(1.8-vdd)*0.4}
++ v(xleytherm.xptat.nbd)={0.302+(1.8-vdd)*0.4} v(xleytherm.xptat.e1)={0.674+(1.8-vdd)*0.65}
++ v(xleytherm.rsense)={0.674+(1.8-vdd)*0.65} v(xleytherm.rtop)={0.694+(1.8-vdd)*0.6}
++ v(xleytherm.rbot)={0.620+(1.8-vdd)*0.75} v(xleytherm.xtrim.t127)={0.635+(1.8-vdd)*0.72}
++ v(xleytherm.xtrim.f1)={0.632+(1.8-vdd)*0.73} v(xleytherm.xtrim.f2)={0.630+(1.8-vdd)*0.73}
++ v(xleytherm.xtrim.f3)={0.627+(1.8-vdd)*0.74} v(xleytherm.xtrim.f4)={0.624+(1.8-vdd)*0.74}
++ v(xleytherm.xtrim.xrxh0.t1)={0.624+(1.8-vdd)*0.74} v(xleytherm.xtrim.xrxh0.t2)={0.620+(1.8-vdd)*0.75}
 
 * absolute temperature as a node, for ratios printed by the decks
 btk tk 0 v=temper+273.15

@@ -19,7 +19,7 @@ CODES = (0, 64, 127)
 TEST_CURRENT = 0.8e-6
 
 # RBOT is held at the core's eight-pnp emitter voltage at 0.8 uA (tt), so the tap
-# switches see their real source voltage and junction bias
+# switches see their real junction bias. RSENSE is left open, as the amplifier's gate leaves it.
 BOTTOM_VOLTAGE = {-40: 0.757, 27: 0.619, 125: 0.405}
 
 FAILURE = re.compile(
@@ -80,6 +80,8 @@ def port_nodes(ports):
         upper = port.upper()
         if upper == "RTOP":
             nodes.append("top")
+        elif upper == "RSENSE":
+            nodes.append("sense")
         elif upper == "RBOT":
             nodes.append("bot")
         elif upper == "VDD":
@@ -95,11 +97,12 @@ def port_nodes(ports):
 
 def switch_nodes(trim, code):
     """Flattened names of the two nodes that the closed tap switch joins."""
+    ports = {"RTOP": "top", "RSENSE": "sense", "RBOT": "bot"}
     names = []
     for node in trim.switches[code]:
         upper = node.upper()
-        if upper in ("RTOP", "RBOT"):
-            names.append("top" if upper == "RTOP" else "bot")
+        if upper in ports:
+            names.append(ports[upper])
         elif node in trim.ports:
             raise ValueError(f"tap switch of code {code} sits on port {node}")
         else:
@@ -133,14 +136,14 @@ def build_deck(trim, header, netlist, subckt, label, temperatures, vdd):
         lines += [f"option temp={temp}", f"alter vbot dc = {BOTTOM_VOLTAGE[temp]}"]
         for code in CODES:
             name = f"{label}_{temperature_tag(temp)}_{code}"
-            first, second = switch_nodes(trim, code)
+            tap = [node for node in switch_nodes(trim, code) if node != "sense"][0]
             lines += [f"alter vtrim{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(7)]
             lines += [
                 "op",
-                f"let {name} = (v(top) - v(bot)) / {TEST_CURRENT}",
-                f"let switch_{name} = abs(v({first}) - v({second})) / {TEST_CURRENT}",
+                f"let {name} = (v(sense) - v(bot)) / i(vbot)",
+                f"let drop_{name} = abs(v(sense) - v({tap})) / (v({tap}) - v(bot))",
                 f"let leak_{name} = 1 - i(vbot) / {TEST_CURRENT}",
-                f"print {name} switch_{name} leak_{name}",
+                f"print {name} drop_{name} leak_{name}",
             ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -184,13 +187,13 @@ def main():
         for label in ("restored", "unrestored"):
             for code in CODES:
                 key = f"{label}_{temperature_tag(temp)}_{code}"
-                names += [key, f"switch_{key}", f"leak_{key}"]
+                names += [key, f"drop_{key}", f"leak_{key}"]
     figures = read_figures(log, names)
 
     # Compare with the formula
     errors = {"restored": [], "unrestored": []}
     end_errors = []
-    switch_shares = []
+    drops = []
     leaks = []
     rows = []
     for temp in TEMPERATURES:
@@ -199,24 +202,24 @@ def main():
             for label in errors:
                 key = f"{label}_{temperature_tag(temp)}_{code}"
                 simulated = figures[key]
-                switch = figures[f"switch_{key}"]
-                error = simulated / (formula + switch) - 1.0
+                drop = figures[f"drop_{key}"]
+                error = simulated / formula - 1.0
                 errors[label].append(abs(error))
                 if label == "restored" and code == 127:
                     end_errors.append(abs(error))
-                switch_shares.append(switch / simulated)
-                leaks.append(figures[f"leak_{key}"])
-                rows.append([label, temp, code, simulated, switch, formula, error, figures[f"leak_{key}"]])
+                drops.append(drop)
+                leaks.append(abs(figures[f"leak_{key}"]))
+                rows.append([label, temp, code, simulated, drop, formula, error, figures[f"leak_{key}"]])
     with open(work / "resistor_points.csv", "w", newline="") as table:
         writer = csv.writer(table)
-        writer.writerow(["netlist", "temp_c", "code", "ngspice_ohm", "switch_ohm", "formula_ohm", "error", "lost_current"])
+        writer.writerow(["netlist", "temp_c", "code", "ngspice_ohm", "sense_drop", "formula_ohm", "error", "lost_current"])
         writer.writerows(rows)
 
     print(f"r_error_max_pct = {100 * max(errors['restored']):.4f}")
     print(f"r_error_unrestored_max_pct = {100 * max(errors['unrestored']):.4f}")
     print(f"r_nominal_kohm = {figures['restored_p27_64'] / 1e3:.4f}")
     print(f"r_error_code127_max_pct = {100 * max(end_errors):.4f}")
-    print(f"r_switch_max_pct = {100 * max(switch_shares):.4f}")
+    print(f"sense_drop_max_pct = {100 * max(drops):.4f}")
     print(f"current_lost_max_pct = {100 * max(leaks):.4f}")
 
 

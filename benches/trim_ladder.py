@@ -13,8 +13,8 @@ CODES = range(128)
 NOMINAL = 64
 
 
-HINT_NODES = ["pbias", "pcas", "rtop", "rbot", "xptat.da", "xptat.tail", "xptat.nbias",
-              "xptat.sx", "xptat.d1", "xptat.d2", "xptat.e1"]
+HINT_NODES = ["pbias", "pcas", "rtop", "rsense", "rbot", "xptat.da", "xptat.tail", "xptat.nbias",
+              "xptat.nbd", "xptat.sxa", "xptat.d1", "xptat.d2", "xptat.e1"]
 
 
 def hint_name(node):
@@ -25,10 +25,11 @@ def operating_point_deck(header, netlist, vdd, codes, hints=None):
     """Operating points at the given codes. hints maps node to voltage, or None for the default guesses."""
     if hints is None:
         hints = {
-            "pbias": vdd - 0.98, "pcas": vdd - 1.25, "xptat.da": vdd - 0.98, "xptat.tail": 0.27,
-            "xptat.nbias": 0.6, "xptat.sx": 0.02, "xptat.d1": vdd - 0.35, "xptat.d2": vdd - 0.35,
-            "rtop": 0.675 + (1.8 - vdd) * 0.65, "rbot": 0.62 + (1.8 - vdd) * 0.7,
-            "xptat.e1": 0.675 + (1.8 - vdd) * 0.65,
+            "pbias": vdd - 0.95, "pcas": vdd - 1.17, "xptat.da": vdd - 0.95, "xptat.tail": 0.302 + (1.8 - vdd) * 0.4,
+            "xptat.nbias": 0.555, "xptat.nbd": 0.302 + (1.8 - vdd) * 0.4, "xptat.sxa": 0.01,
+            "xptat.d1": vdd - 0.58, "xptat.d2": vdd - 0.58,
+            "rtop": 0.694 + (1.8 - vdd) * 0.6, "rsense": 0.674 + (1.8 - vdd) * 0.65,
+            "rbot": 0.62 + (1.8 - vdd) * 0.75, "xptat.e1": 0.674 + (1.8 - vdd) * 0.65,
         }
     lines = [
         "trim ladder operating points",
@@ -36,8 +37,8 @@ def operating_point_deck(header, netlist, vdd, codes, hints=None):
         f".include {netlist}",
         f"vdd vdd 0 {vdd}",
         *(f"vt{bit} trim{bit} 0 0" for bit in range(7)),
-        "xptat vdd 0 pbias pcas rtop rbot ptat_core",
-        "xtrim rtop rbot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor",
+        "xptat vdd 0 pbias pcas rtop rsense rbot ptat_core",
+        "xtrim rtop rsense rbot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor",
         "* one steering copy sourcing into VC, one sinking from it, VC held mid-window",
         "xsource vdd 0 pbias pcas on off vcsource vh steering",
         "xsink vdd 0 pbias pcas off on vcsink vh steering",

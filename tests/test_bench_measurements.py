@@ -38,7 +38,7 @@ def test_split_core_moves_pbias_drains():
     opened, moved = core_loop.split_core(OPEN_LOOP_CORE)
     lines = opened.splitlines()
     assert moved == 3
-    assert lines[0] == ".subckt ptat_core_open VDD VSS PBIAS PCAS RTOP RBOT LOOP"
+    assert lines[0] == ".subckt ptat_core_open VDD VSS PBIAS PCAS RTOP RSENSE RBOT LOOP"
     assert lines[-1] == ".ends ptat_core_open"
 
     # drains move, gates stay
@@ -78,7 +78,10 @@ def loop_deck_lines():
 @functools.cache
 def tian_expression():
     formulas = [line for line in loop_deck_lines() if line.startswith("let loop_gain = ")]
-    assert len(formulas) == 1
+    assert len(formulas) == len(core_loop.CODES)
+    # each code reads its own pair of AC plots
+    for number, line in enumerate(formulas[1:], start=2):
+        assert line == formulas[0].replace("ac1.", f"ac{2 * number - 1}.").replace("ac2.", f"ac{2 * number}.")
     formula = formulas[0].removeprefix("let loop_gain = ")
     return re.sub(r"ac([12])\.([iv])\((\w+)\)", r"ac\1_\2_\3", formula)
 
@@ -86,7 +89,8 @@ def tian_expression():
 def test_probe_orientation():
     # the synthetic loop below injects the voltage between LOOP (+) and PBIAS, and the current into LOOP
     lines = loop_deck_lines()
-    assert "xdut vdd 0 pbias pcas rtop rbot loop ptat_core_open" in lines
+    assert "xdut vdd 0 pbias pcas rtop rsense rbot loop ptat_core_open" in lines
+    assert "xtrim rtop rsense rbot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor" in lines
     assert "vprobe loop pbias dc 0 ac 1" in lines
     assert "iprobe 0 loop dc 0 ac 0" in lines
     assert lines.index("alter vprobe ac = 0") < lines.index("alter iprobe ac = 1")
@@ -291,10 +295,15 @@ def test_temperature_tag_refuses(bad):
         resistor.temperature_tag(bad)
 
 
-@pytest.mark.parametrize("code", [0, 64, 127])
+@pytest.mark.parametrize("code", [1, 64, 127])
 def test_switch_nodes(code):
     trim = parse_trim_resistor(SYNTHETIC_TRIM)
-    assert sorted(resistor.switch_nodes(trim, code)) == ["bot", f"xdut.tap{code}"]
+    assert sorted(resistor.switch_nodes(trim, code)) == ["sense", f"xdut.tap{code}"]
+
+
+def test_switch_nodes_code0_senses_the_top():
+    trim = parse_trim_resistor(SYNTHETIC_TRIM)
+    assert sorted(resistor.switch_nodes(trim, 0)) == ["sense", "top"]
 
 
 def test_switch_nodes_top_and_inner_node():

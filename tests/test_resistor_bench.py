@@ -58,7 +58,7 @@ def test_res_corner():
 
 def test_rename_subckt():
     renamed = bench.rename_subckt(SYNTHETIC, "trim_resistor", "trim_resistor_p125")
-    assert ".subckt trim_resistor_p125 RTOP" in renamed
+    assert ".subckt trim_resistor_p125 RTOP RSENSE RBOT" in renamed
     assert ".ends trim_resistor_p125" in renamed
     with pytest.raises(ValueError):
         bench.rename_subckt(SYNTHETIC, "ptat_core", "x")
@@ -69,7 +69,7 @@ def test_deck_sets_trim_bits():
     deck = bench.build_deck(trim, "header.spice", "cells.spice", "trim_resistor", "restored", [125], 1.8)
     lines = deck.splitlines()
     assert lines[0] == "Leytherm trim resistor against the card formulas"
-    assert "xdut top bot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor" in lines
+    assert "xdut top sense bot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor" in lines
 
     # Code 64 raises TRIM6 alone, code 0 none, code 127 all seven
     blocks = [lines[index - 7:index] for index, line in enumerate(lines) if line == "op"]
@@ -77,8 +77,10 @@ def test_deck_sets_trim_bits():
     assert blocks[0] == [f"alter vtrim{bit} dc = 0" for bit in range(7)]
     assert blocks[1] == [f"alter vtrim{bit} dc = 0" for bit in range(6)] + ["alter vtrim6 dc = 1.8"]
     assert blocks[2] == [f"alter vtrim{bit} dc = 1.8" for bit in range(7)]
-    assert "let switch_restored_p125_64 = abs(v(xdut.tap64) - v(bot)) / 8e-07" in lines \
-        or "let switch_restored_p125_64 = abs(v(bot) - v(xdut.tap64)) / 8e-07" in lines
+    assert "let restored_p125_64 = (v(sense) - v(bot)) / i(vbot)" in lines
+    assert "let drop_restored_p125_64 = abs(v(sense) - v(xdut.tap64)) / (v(xdut.tap64) - v(bot))" in lines
+    assert "let drop_restored_p125_0 = abs(v(sense) - v(top)) / (v(top) - v(bot))" in lines
+    assert "let leak_restored_p125_127 = 1 - i(vbot) / 8e-07" in lines
 
 
 def test_deck_refuses_unknown_port():

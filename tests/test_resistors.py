@@ -4,6 +4,8 @@ import pytest
 
 from leytherm.resistors import (
     code_resistance,
+    string_resistance,
+    string_voltages,
     generic_resistance,
     parse_trim_resistor,
     restore_xhigh,
@@ -121,7 +123,10 @@ def test_parse_synthetic():
     assert len(trim.resistors_named("XRFIX")) == 4
     assert len(trim.resistors_named("XRSEG")) == 127
     assert sorted(trim.switches) == list(range(128))
-    assert trim.switches[5] == ("RBOT", "tap5")
+    assert trim.switches[5] == ("RSENSE", "tap5")
+    assert trim.tap(5) == "tap5"
+    assert trim.tap(0) == "RTOP"
+    assert trim.tap(127) == "tap127"
 
 
 def test_composite_known_answer():
@@ -139,8 +144,8 @@ def test_composite_known_answer():
 def test_composite_parallel_copies():
     # m=2 halves a segment, so code 0 loses half of XRSEG0
     trim = parse_trim_resistor(SYNTHETIC)
-    doubled = parse_trim_resistor(SYNTHETIC.replace("XRSEG0 tap1 tap0 sky130_fd_pr__res_generic_po w=1\n",
-                                                    "XRSEG0 tap1 tap0 sky130_fd_pr__res_generic_po w=1 m=2\n"))
+    doubled = parse_trim_resistor(SYNTHETIC.replace("XRSEG0 tap1 RTOP sky130_fd_pr__res_generic_po w=1\n",
+                                                    "XRSEG0 tap1 RTOP sky130_fd_pr__res_generic_po w=1 m=2\n"))
     segment = next(resistor for resistor in trim.resistors if resistor.name == "XRSEG0").resistance(27)
     assert code_resistance(doubled, 0, 27) == pytest.approx(code_resistance(trim, 0, 27) - segment / 2, rel=1e-9)
     assert code_resistance(doubled, 1, 27) == pytest.approx(code_resistance(trim, 1, 27), rel=1e-12)
@@ -151,15 +156,20 @@ def test_composite_parallel_copies():
     (".ends trim_resistor", ""),
     ("XTGN77 ", "XTGN777 "),
     ("XTGN77 ", "XQQN77 ", "XTGP77 ", "XQQP77 "),
-    ("XTGP77 RBOT selb77 tap77", "XTGP77 RBOT selb77 tap78"),
-    ("XTGN12 tap12 sel12 RBOT", "XTGN12 tap12 sel12 tap12"),
+    ("XTGP77 RSENSE selb77 tap77", "XTGP77 RSENSE selb77 tap78"),
+    ("XTGN12 tap12 sel12 RSENSE", "XTGN12 tap12 sel12 tap12"),
+    ("XTGN12 tap12 sel12 RSENSE", "XTGN12 tap12 sel12 tap13", "XTGP12 RSENSE selb12 tap12", "XTGP12 tap13 selb12 tap12"),
+    ("XTGN12 tap12 sel12 RSENSE", "XTGN12 tap13 sel12 RSENSE", "XTGP12 RSENSE selb12 tap12", "XTGP12 RSENSE selb12 tap13"),
+    ("XTGN12 tap12 sel12 RSENSE", "XTGN12 tapx sel12 RSENSE", "XTGP12 RSENSE selb12 tap12", "XTGP12 RSENSE selb12 tapx"),
+    ("XRSEG12 tap13 tap12", "XRSEG12 tap13 RSENSE"),
+    ("RTOP RSENSE RBOT TRIM0", "RTOP RBOT TRIM0"),
     ("sky130_fd_pr__res_generic_po w=1 l=206", "sky130_fd_pr__res_high_po w=1 l=206"),
     ("w=1\n+ l=4.791901", "w=abc\n+ l=4.791901"),
     ("w=1\n+ l=4.791901", "w=1\n+ l=4.791901 tc1=1e-3"),
     ("* tap switches", "R9 tap3 tap4 1k"),
     ("* tap switches", ".param lx=3"),
-    ("XRXH0 RTOP nx0 VSS", "XRXH0 RTOP nx0"),
-    ("trim_resistor RTOP RBOT", "trim_resistor RTOP RBOTTOM"),
+    ("XRXH0 RBOT nx0 VSS", "XRXH0 RBOT nx0"),
+    ("RSENSE RBOT TRIM0", "RSENSE RBOTTOM TRIM0"),
     ("XRSEG64 tap65 tap64", "XRSEG64 tap65 tapx"),
 ])
 def test_parse_refuses(edit):
@@ -170,3 +180,23 @@ def test_parse_refuses(edit):
     with pytest.raises(ValueError):
         trim = parse_trim_resistor(garbled)
         code_resistance(trim, 64, 27)
+
+
+def test_kelvin_tap_carries_no_current():
+    # The sensed resistance is the string below the tap, whatever lies above it
+    trim = parse_trim_resistor(SYNTHETIC)
+    longer = parse_trim_resistor(SYNTHETIC.replace("XRSEG0 tap1 RTOP sky130_fd_pr__res_generic_po w=1\n",
+                                                   "XRSEG0 tap1 RTOP sky130_fd_pr__res_generic_po w=0.5\n"))
+    for code in (1, 64, 127):
+        assert code_resistance(longer, code, 27) == pytest.approx(code_resistance(trim, code, 27), rel=1e-12)
+    assert code_resistance(longer, 0, 27) > code_resistance(trim, 0, 27)
+    assert string_resistance(trim, 27) == pytest.approx(code_resistance(trim, 0, 27), rel=1e-12)
+
+
+def test_string_voltages_follow_the_taps():
+    trim = parse_trim_resistor(SYNTHETIC)
+    volts = string_voltages(trim, 27)
+    assert volts["RBOT"] == 0.0
+    assert volts["RTOP"] == pytest.approx(67000 * 1.005**64, rel=1e-6)
+    taps = [volts[trim.tap(code)] for code in range(128)]
+    assert all(upper > lower for upper, lower in zip(taps, taps[1:]))

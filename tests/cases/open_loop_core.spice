@@ -3,7 +3,7 @@
 XSPARE PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ptat_core_spare
 
-.subckt ptat_core VDD VSS PBIAS PCAS RTOP RBOT
+.subckt ptat_core VDD VSS PBIAS PCAS RTOP RSENSE RBOT
 XMP1 D1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMP2 D2   PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20
 + ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -15,6 +15,6 @@ XMS1 PBIAS SX VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=
 XRT0 TAIL VSS VSS sky130_fd_pr__res_high_po w=0.35 l=234
 .ends ptat_core
 
-.subckt trim_resistor RTOP RBOT
+.subckt trim_resistor RTOP RSENSE RBOT
 XMT PBIAS G RBOT VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends trim_resistor
