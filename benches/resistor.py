@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from leytherm.resistors import code_resistance, parse_trim_resistor, restore_xhigh  # noqa: E402
+from leytherm.resistors import XHIGH_MODEL, code_resistance, parse_trim_resistor, restore_xhigh, string_voltages  # noqa: E402
 
 # Every corner is swept over the whole range, whatever its own temperature
 TEMPERATURES = (-40, 27, 125)
@@ -110,6 +110,22 @@ def switch_nodes(trim, code):
     return names
 
 
+def nodesets(trim):
+    """Every string node near its 27 C voltage at the test current, xhigh inner nodes too,
+    because res_xhigh_po has a false solution at hundreds of volts."""
+    names = {"RTOP": "top", "RSENSE": "sense", "RBOT": "bot"}
+    volts = {}
+    for node, per_ampere in string_voltages(trim, 27).items():
+        volts[names.get(node, f"xdut.{node}".lower())] = BOTTOM_VOLTAGE[27] + TEST_CURRENT * per_ampere
+    for resistor in trim.resistors:
+        if resistor.model == XHIGH_MODEL:
+            for inner, node in zip(("t1", "t2"), resistor.nodes):
+                volts[f"xdut.{resistor.name}.{inner}".lower()] = volts[names.get(node, f"xdut.{node}".lower())]
+    volts["sense"] = volts[names.get(trim.tap(64), f"xdut.{trim.tap(64)}".lower())]
+    items = [f"v({node})={value:.5f}" for node, value in volts.items()]
+    return [(".nodeset " if start == 0 else "+ ") + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
+
+
 def build_deck(trim, header, netlist, subckt, label, temperatures, vdd):
     """One instance, stepped through codes and temperatures in .control.
 
@@ -127,6 +143,9 @@ def build_deck(trim, header, netlist, subckt, label, temperatures, vdd):
         f"itest 0 top dc {TEST_CURRENT}",
         *(f"vtrim{bit} trim{bit} 0 dc 0" for bit in range(7)),
         f"xdut {' '.join(port_nodes(trim.ports))} {subckt}",
+        *nodesets(trim),
+        "* the sensed drop is a few microvolts, so the operating point is solved tightly",
+        ".option klu reltol=1e-6 vntol=1e-10",
         "",
         ".control",
         "set num_threads=1",
@@ -190,6 +209,11 @@ def main():
                 names += [key, f"drop_{key}", f"leak_{key}"]
     figures = read_figures(log, names)
 
+    # A false solution of the xhigh body shows as a resistance far from the card
+    for key, value in figures.items():
+        if not key.startswith(("drop_", "leak_")) and not 0.5e4 < value < 5e5:
+            raise RuntimeError(f"{key} reads {value:.4g} ohm, a false operating point")
+
     # Compare with the formula
     errors = {"restored": [], "unrestored": []}
     end_errors = []
@@ -224,4 +248,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError) as failure:
+        sys.exit(f"resistor bench: {failure}")

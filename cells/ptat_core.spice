@@ -121,13 +121,23 @@ XMSB SXD E1 SCT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58
 XMSP SXD SXD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * comparator load output
 XMSQ SXB SXD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* comparator tail, 2.5% of the unit current
-XMST SCT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* comparator tail, 1.5% of the unit current
+XMST SCT NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* SXB only falls to the comparator's tail node, about 0.3 V, where a kick device still
+* conducts at ff, 125 C, so two inverters square it up before XMS5.
+* first inverter
+XMSIN SXN SXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* first inverter, pull-up
+XMSIP SXN SXB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second inverter
+XMSJN SXK SXN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* second inverter, pull-up
+XMSJP SXK SXN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * L=2: pulls PBIAS down by a few uA, regular Vt so it leaks nothing once off
 XMS1 PBIAS SXA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * as XMS1, on PCAS
 XMS4 PCAS SXA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * as XMS1, from the comparator
-XMS5 PBIAS SXB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS5 PBIAS SXK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends ptat_core
