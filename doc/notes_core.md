@@ -19,6 +19,47 @@ Start-up has three parts. SXA kicks PBIAS and PCAS down while the core is off (w
 
 The input pair is XMAP (gate RSENSE, drain DA, source TAIL) and XMAN (gate E1, drain PBIAS, source TAIL). In the top level these are `xleytherm.xptat.xmap` on net `xleytherm.rsense` and `xleytherm.xptat.xman` on net `xleytherm.xptat.e1`.
 
+## Results
+
+core_op (codes 64, 127 and 0 at the point's supply, code 64 also at 1.62, 1.80 and 1.98 V; saturation margins include the eight unit copies with their drains at 0.9 V):
+
+| Point | sat_margin_min_mv | amp_error_uv | iptat_ua | supply_change_pct | startup_na | core_supply_ua |
+|---|---|---|---|---|---|---|
+| tt, -40 C, 1.8 V | 81.7 | 12.5 | 0.6548 | 0.0142 | 12.7 | 3.42 |
+| tt, 27 C, 1.8 V | 87.5 | 11.0 | 0.8005 | 0.0129 | 18.7 | 4.18 |
+| tt, 125 C, 1.8 V | 84.9 | 7.2 | 0.9816 | 0.0125 | 27.6 | 5.58 |
+| ss, -40 C, 1.62 V | 77.7 | 14.9 | 0.5566 | 0.0173 | 5.7 | 2.89 |
+| ss, 27 C, 1.62 V | 84.1 | 12.8 | 0.6800 | 0.0157 | 8.6 | 3.54 |
+| ss, 125 C, 1.62 V | 1.8 (copy cascode, code 127) | 8.8 | 0.8337 | 0.0160 | 13.6 | 4.41 |
+| ff, -40 C, 1.98 V | 85.8 | 12.3 | 0.7667 | 0.0116 | 29.2 | 4.02 |
+| ff, 27 C, 1.98 V | 90.6 | 10.8 | 0.9377 | 0.0106 | 38.3 | 4.95 |
+| ff, 125 C, 1.98 V | 86.9 | 6.4 | 1.1499 | 0.0104 | 50.3 | 8.49 |
+
+startup_na misses its 50 nA at ff, 125 C by 0.3 nA: the weak SXA pull-up takes 36 nA there and the comparator tail 14 nA. A 1% comparator tail would bring it to about 45 nA, but the start-up runs below were made with 1.5%.
+
+core_loop, phase margin in degrees at codes 64, 127 and 0 (unity gain 45 to 72 kHz, loop gain at 10 Hz 31 to 33 dB):
+
+| Point | code 64 | code 127 | code 0 |
+|---|---|---|---|
+| tt, -40 C | 55.9 | 57.5 | 53.9 |
+| tt, 125 C | 54.4 | 55.8 | 52.7 |
+| ss_cold, -40 C | 43.4 | 42.1 | 43.6 |
+| ss_cold, 125 C | 52.3 | 53.8 | 50.6 |
+| ff_hot, -40 C | 58.2 | 59.8 | 56.4 |
+| ff_hot, 125 C | 56.0 | 57.3 | 54.6 |
+
+The ss_cold, -40 C margin misses 45 degrees. The non-dominant poles are the load mirror at DA (two unit gates, about 130 kHz at ss_cold) and the RSENSE node (the input gate behind the string, the pnp and the switch, whose resistance is highest at ss_cold). With RSENSE tied straight to the tap the margin rose by 11 degrees in a test run, so a wider PMOS half of the tap gate, or a capacitor on PBIAS, are the next steps; both were not tried.
+
+resistor bench (restored res_xhigh_po, -40, 27 and 125 C, codes 0, 64 and 127):
+
+| Corner | r_error_max_pct | r_error_code127_max_pct | sense_drop_max_pct | current_lost_max_pct |
+|---|---|---|---|---|
+| tt | 0.0172 | 0.0080 | 0.0059 | 0.1639 |
+| ss_cold | 0.0159 | 0.0113 | 0.0093 | 0.1704 |
+| ff_hot | 0.0172 | 0.0066 | 0.0044 | 0.1574 |
+
+trim_switch: exactly one switch closed at codes 0, 64 and 127 at tt, ss_cold and ff_hot. osc at tt: 484.4 kHz.
+
 ## Attempts and failures
 
 ### Amplifier
