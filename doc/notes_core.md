@@ -92,12 +92,27 @@ The amplifier's slew and bandwidth follow the core current, so any overshoot is 
 | XMCL clamp | -69%, +2.0%, -0.05% | -97%, -50%, +7.9% | +6.2%, -0.5%, +0.04% |
 | comparator SXB, 0.1 pF on SXA | -39%, +2.9%, -0.3% | -90%, -35%, +9.3% | -8.1%, -0.7%, +0.05% |
 
-Figures are settle errors at codes 0, 64 and 127 (current averaged over 28 to 30 us against the checked operating point). The row stays open. The next step is a start-up that lands from below without overshoot, for example a kick whose strength is ratioed to the bias unit, so that the core never leaves the region where the amplifier has gain and current.
+Figures are settle errors at codes 0, 64 and 127 (current averaged over 28 to 30 us against the checked operating point), from scratch runs of the start-up deck. The committed cell (comparator output squared by two inverters, 1.5% comparator tail) gave on the core_startup bench:
+
+| Point | code 0 | code 64 | code 127 |
+|---|---|---|---|
+| tt, -40 C | 30.6% | 88.7% | 0.60% |
+| tt, 125 C | 326.8% | 4.43% | 0.54% |
+| ss_cold, -40 C | 97.7% | 64.9% | 12.9% |
+| ss_cold, 125 C | 55.4% | 5.23% | 0.45% |
+| ff_hot, -40 C | 535.1% | 315% | 0.071% |
+| ff_hot, 125 C | 5.05% | 0.68% | 0.047% |
+
+The row stays open. The next step is a start-up that lands from below without overshoot, for example a kick whose strength is ratioed to the bias unit, so that the core never leaves the region where the amplifier has gain and current.
 
 ### Tap switch leakage
 
 The minimum transmission gates still lose 0.157 to 0.170% of 0.8 uA at 125 C (resistor bench, all corners), against 0.05%. The kit gives a minimum nfet junction 8.3 pA and a minimum lvt pfet junction 3.9 pA of opposite sign at 125 C, independent of the corner, so 128 taps alone carry at least 0.5 nA (0.06%) with any switch that has a junction on every tap, and the RSENSE side doubles it. Recorded attempts: the first cut's w=72 switches in the current path (24%), minimum transmission gates (0.16%). A PMOS-only lvt switch would inject about 1.0 nA (0.12%) and, with its well at VDD, reaches 156 kOhm at ff, 125 C.
 
+## Crossing runs
+
+core_op at ff, 125 C and 1.62 V: amplifier residual 8.6 uV, supply change 0.010%, start-up branch 24 nA, the core's own devices keep 81.8 mV, but the copies' cascodes (drain at 0.9 V) fall to -118 mV at code 127 and -36 mV at code 64. ss at -40 C and 1.62 V is the ss_cold row above. The res and cap crossings (ss with res low, ff with res high) were not run, because they need corners that the locked configuration does not define.
+
 ## Offset and matching
 
-Thirty mismatch seeds at tt, 27 C, code 64 (core, trim resistor and eight copies, operating points): amplifier input offset (E1 minus RSENSE) mean 4.7 uV, sigma 274.5 uV; a copy against the core's unit 0.259% sigma; the core's two units against each other 0.376% sigma.
+Thirty mismatch seeds at tt, 27 C, code 64 (core, trim resistor and eight copies, operating points, with the start-up comparator before its inverters were added): amplifier input offset (E1 minus RSENSE) mean 4.7 uV, sigma 274.5 uV, just over the 0.27 mV budget; a copy against the core's unit 0.259% sigma; the core's two units against each other 0.376% sigma.
