@@ -58,7 +58,7 @@ resistor bench (restored res_xhigh_po, -40, 27 and 125 C, codes 0, 64 and 127):
 | ss_cold | 0.0159 | 0.0113 | 0.0093 | 0.1704 |
 | ff_hot | 0.0172 | 0.0066 | 0.0044 | 0.1574 |
 
-trim_switch: exactly one switch closed at codes 0, 64 and 127 at tt, ss_cold and ff_hot. osc at tt: 484.4 kHz.
+trim_switch: exactly one switch closed at codes 0, 64 and 127 at tt, ss_cold and ff_hot. osc at tt: 484.47 kHz (ptat_ratio 0.969).
 
 ## Attempts and failures
 
