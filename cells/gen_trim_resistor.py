@@ -29,13 +29,21 @@ PFET_LOGIC = "sky130_fd_pr__pfet_01v8"
 LOGIC_W = 0.42
 LOGIC_L = 0.15
 
-# The tap switches only sense, so they are minimum lvt devices: the PMOS half conducts
-# at ss_cold, where the taps sit near 0.84 V, and the NMOS half at ff_hot
-SWITCH_NW = 0.42
-SWITCH_NL = 0.15
-SWITCH_PW = 0.42
-SWITCH_PL = 0.35
+# The tap switches only sense, so they carry nothing but junction leakage. Each is a
+# two-finger pfet_01v8_lvt with its tap on the middle diffusion, whose field edge is only
+# its two short ends, so the 128 tap junctions leak about 2 pA each at 125 C whatever the
+# width. An NMOS half would leak 8 pA a tap out of the string, so there is none.
+SWITCH_MODEL = "sky130_fd_pr__pfet_01v8_lvt"
+TAP_SWITCH_W = 6.0
+GROUP_SWITCH_W = 8.0
+SWITCH_L = 0.35
+FINGERS = 2
 
+# Diffusion between two gates, contact included
+DIFFUSION = 0.29
+
+GROUPS = 8
+GROUP_TAPS = TAPS // GROUPS
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
@@ -46,10 +54,26 @@ def fmt(value):
 
 
 def mos(name, drain, gate, source, bulk, model, width, length):
-    area = width * 0.29
-    perimeter = 2 * (width + 0.29)
+    area = width * DIFFUSION
+    perimeter = 2 * (width + DIFFUSION)
     return (f"{name} {drain} {gate} {source} {bulk} {model} w={fmt(width)} l={fmt(length)} "
             f"ad={fmt(area)} as={fmt(area)} pd={fmt(perimeter)} ps={fmt(perimeter)}")
+
+
+def sense_switch(name, middle, gate, outer, width, row_end):
+    """Two-finger switch with `middle` on the inner diffusion. The outer diffusions are
+    shared with the neighbours in the row, so each switch owns one of them, and a switch
+    at the end of its row owns one more half with its long field edge."""
+    finger = width / FINGERS
+    inner_area = finger * DIFFUSION
+    inner_perimeter = FINGERS * finger + 2 * DIFFUSION
+    outer_area = inner_area
+    outer_perimeter = inner_perimeter
+    if row_end:
+        outer_area += inner_area / 2
+        outer_perimeter += finger + DIFFUSION
+    return (f"{name} {middle} {gate} {outer} VDD {SWITCH_MODEL} w={fmt(width)} l={fmt(SWITCH_L)} nf={FINGERS} "
+            f"ad={fmt(inner_area)} as={fmt(outer_area)} pd={fmt(inner_perimeter)} ps={fmt(outer_perimeter)}")
 
 
 def inverter(name, inp, out):
@@ -122,14 +146,22 @@ def netlist():
         lines += nand(f"LO{group}", inputs, f"LOB{group}")
         lines += inverter(f"LINV{group}", f"LOB{group}", f"LO{group}")
 
-    lines += ["", "* tap decode and Kelvin switches onto RSENSE"]
+    lines += ["", "* tap decode and tap switches onto the group buses"]
     for k in range(TAPS):
-        lines += nand(f"TAP{k}", [f"HI{k >> 4}", f"LO{k & 15}"], f"ENB{k}")
-        lines += inverter(f"EN{k}", f"ENB{k}", f"EN{k}")
-        lines.append(mos(f"XTGN{k}", tap(k), f"EN{k}", "RSENSE", "VSS",
-                         "sky130_fd_pr__nfet_01v8_lvt", SWITCH_NW, SWITCH_NL))
-        lines.append(mos(f"XTGP{k}", tap(k), f"ENB{k}", "RSENSE", "VDD",
-                         "sky130_fd_pr__pfet_01v8_lvt", SWITCH_PW, SWITCH_PL))
+        group, place = divmod(k, GROUP_TAPS)
+        lines += nand(f"TAP{k}", [f"HI{group}", f"LO{place}"], f"ENB{k}")
+        lines.append(sense_switch(f"XTS{k}", tap(k), f"ENB{k}", f"G{group}", TAP_SWITCH_W,
+                                  place in (0, GROUP_TAPS - 1)))
+
+    lines += ["", "* group switches onto RSENSE"]
+    for group in range(GROUPS):
+        lines.append(sense_switch(f"XGS{group}", f"G{group}", f"HIB{group}", "RSENSE", GROUP_SWITCH_W,
+                                  group in (0, GROUPS - 1)))
+
+    lines += ["", "* An unselected bus is held at VSS. Left floating, its junctions would charge it",
+              "* towards VDD until its off switches passed their leakage into the string."]
+    for group in range(GROUPS):
+        lines.append(mos(f"XGC{group}", f"G{group}", f"HIB{group}", "VSS", "VSS", NFET_LOGIC, LOGIC_W, LOGIC_L))
 
     lines += ["", ".ends trim_resistor"]
     return "\n".join(lines) + "\n"

@@ -141,8 +141,8 @@ class Resistor:
 
 @dataclass(frozen=True)
 class TrimResistor:
-    """A parsed trim_resistor subcircuit. switches maps each code to the node pair its
-    closed tap switch joins, the string tap and RSENSE."""
+    """A parsed trim_resistor subcircuit. switches maps each code to the node pair that
+    its closed switches join, the string tap and RSENSE, directly or through a group bus."""
 
     name: str
     ports: tuple
@@ -279,6 +279,8 @@ def parse_trim_resistor(text, name="trim_resistor"):
 
     resistors = []
     switches = {}
+    tap_switches = {}
+    group_switches = {}
     for line in body:
         line_number = line.first + 1
         if line.text[0] not in "xX":
@@ -292,13 +294,42 @@ def parse_trim_resistor(text, name="trim_resistor"):
             raise ValueError(f"line {line_number}: unknown device {model} in {instance}")
         if len(nodes) != 4:
             raise ValueError(f"line {line_number}: transistor {instance} must have four nodes")
-        match = re.fullmatch(r"XTG[NP](\d+)", instance, re.IGNORECASE)
+        match = re.fullmatch(r"X(TG[NP]|TS|GS)(\d+)", instance, re.IGNORECASE)
         if match:
-            code = int(match.group(1))
             pair = frozenset((nodes[0], nodes[2]))
             if len(pair) != 2:
-                raise ValueError(f"line {line_number}: tap switch {instance} shorts its own drain and source")
-            switches.setdefault(code, set()).add(pair)
+                raise ValueError(f"line {line_number}: switch {instance} shorts its own drain and source")
+            kind, number = match.group(1).upper(), int(match.group(2))
+            table = {"TS": tap_switches, "GS": group_switches}.get(kind, switches)
+            table.setdefault(number, set()).add(pair)
+
+    # A tap switch onto a group bus reaches RSENSE through that bus's group switch
+    if tap_switches or group_switches:
+        if switches:
+            raise ValueError("a trim resistor mixes direct tap switches with group buses")
+        buses = {}
+        for group, pairs in group_switches.items():
+            if len(pairs) != 1:
+                raise ValueError(f"group switch {group} is drawn twice with different nodes")
+            pair = next(iter(pairs))
+            if SENSE_PORT not in pair:
+                raise ValueError(f"group switch {group} does not reach {SENSE_PORT}")
+            bus = next(node for node in pair if node != SENSE_PORT)
+            if bus in buses:
+                raise ValueError(f"group switches {buses[bus]} and {group} serve the same bus {bus}")
+            buses[bus] = group
+        for code, pairs in tap_switches.items():
+            if len(pairs) != 1:
+                raise ValueError(f"tap switch {code} is drawn twice with different nodes")
+            pair = next(iter(pairs))
+            on_bus = [node for node in pair if node in buses]
+            if len(on_bus) != 1:
+                raise ValueError(f"tap switch of code {code} does not join exactly one group bus")
+            tap = next(node for node in pair if node != on_bus[0])
+            switches[code] = {frozenset((tap, SENSE_PORT))}
+        bus_nodes = set(buses)
+    else:
+        bus_nodes = set()
 
     if not resistors:
         raise ValueError(f".subckt {name} holds no kit resistors")
@@ -326,6 +357,8 @@ def parse_trim_resistor(text, name="trim_resistor"):
         sensed[tap] = code
     if SENSE_PORT in string_nodes:
         raise ValueError(f"{SENSE_PORT} is a resistor node, so the sensed tap would carry current")
+    if bus_nodes & string_nodes:
+        raise ValueError(f"group bus {sorted(bus_nodes & string_nodes)[0]} is a resistor node")
 
     return TrimResistor(
         name=name,
