@@ -97,16 +97,17 @@ def deck(header, netlist, trim, devices, vdd, temp_c):
             block.append(f"let m_{key} = {margin_vector(name, model)}")
             block.append(f"echo \"{label} margin {key} = $&m_{key}\"")
         block += [
-            "let i_pullup = 1e9*abs(@m.xdut.xms2h.msky130_fd_pr__pfet_01v8[id])",
-            "let i_inject = 1e9*(abs(@m.xdut.xms1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xms4.msky130_fd_pr__nfet_01v8[id])"
-            " + abs(@m.xdut.xms5.msky130_fd_pr__nfet_01v8[id]))",
-            "let i_compare = 1e9*abs(@m.xdut.xmst.msky130_fd_pr__nfet_01v8[id])",
+            "let i_pullup = 1e9*abs(@m.xdut.xms2p.msky130_fd_pr__pfet_01v8[id])",
+            "let i_detect = 1e9*abs(@m.xdut.xmsd6.msky130_fd_pr__pfet_01v8_lvt[id])",
+            "let i_inject = 1e9*(abs(@m.xdut.xmsi1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xms4.msky130_fd_pr__nfet_01v8[id])"
+            " + abs(@m.xdut.xmsw.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xmse.msky130_fd_pr__nfet_01v8_lvt[id])"
+            " + abs(@m.xdut.xmsf.msky130_fd_pr__nfet_01v8_lvt[id]))",
             "let i_copy = 1e6*abs(@m.xlb0.msky130_fd_pr__pfet_01v8_lvt[id])",
             "let i_supply = -1e6*i(vdd)",
             "let i_top = 1e6*i(vtop)",
             "let i_bottom = 1e6*i(vbot)",
             *(f"echo \"{label} {name} = $&{vector}\"" for name, vector in
-              (("pullup_na", "i_pullup"), ("inject_na", "i_inject"), ("compare_na", "i_compare"), ("copy_ua", "i_copy"),
+              (("pullup_na", "i_pullup"), ("detect_na", "i_detect"), ("inject_na", "i_inject"), ("copy_ua", "i_copy"),
                ("supply_ua", "i_supply"), ("top_ua", "i_top"), ("bottom_ua", "i_bottom"))),
         ]
         return block
@@ -194,8 +195,9 @@ def main():
         print(f"iptat_{label.replace('c', 'code')}_ua = {points[label]['figures']['top_ua']:.6g}")
     print(f"iptat_ua = {figures['top_ua']:.6g}")
     print(f"icopy_ua = {figures['copy_ua']:.6g}")
-    print(f"startup_na = {figures['pullup_na'] + figures['inject_na'] + figures['compare_na']:.4g}")
-    print(f"startup_compare_na = {figures['compare_na']:.4g}")
+    print(f"startup_na = {figures['pullup_na'] + figures['detect_na'] + figures['inject_na']:.4g}")
+    print(f"startup_pullup_na = {figures['pullup_na']:.4g}")
+    print(f"startup_detect_na = {figures['detect_na']:.4g}")
     print(f"startup_inject_na = {figures['inject_na']:.4g}")
     print(f"core_supply_ua = {figures['supply_ua'] - core.COPIES * figures['copy_ua']:.4g}")
     for label in code_labels:

@@ -36,7 +36,9 @@ CORE_HINTS = {
     "tail": ("emitter", -0.372, 1.1e-3),
     "nbd": ("emitter", -0.372, 1.1e-3),
     "nbias": ("ground", 0.555, -0.6e-3),
-    "sx": ("ground", 0.01, 0.0),
+    "sxa": ("ground", 0.01, 0.0),
+    "sxn": ("vdd", 0.0, 0.0),
+    "sxk": ("ground", 0.0, 0.0),
 }
 
 
