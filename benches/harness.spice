@@ -46,10 +46,12 @@ cpad out 0 50f
 * near the nominal code gets one.
 .nodeset v(xleytherm.pbias)={vdd-0.95} v(xleytherm.pcas)={vdd-1.17}
 + v(xleytherm.xptat.da)={vdd-0.95} v(xleytherm.xptat.nbias)=0.555
-+ v(xleytherm.xptat.sxa)=0.01 v(xleytherm.xptat.d1)={vdd-0.58} v(xleytherm.xptat.d2)={vdd-0.58}
++ v(xleytherm.xptat.sxa)=0.01 v(xleytherm.xptat.sxn)={vdd} v(xleytherm.xptat.sxk)=0
++ v(xleytherm.xptat.d1)={vdd-0.58} v(xleytherm.xptat.d2)={vdd-0.58}
 + v(xleytherm.xptat.mpb_2)={vdd-0.58} v(xleytherm.xptat.tail)={0.302+(1.8-vdd)*0.4}
 + v(xleytherm.xptat.nbd)={0.302+(1.8-vdd)*0.4} v(xleytherm.xptat.e1)={0.674+(1.8-vdd)*0.65}
 + v(xleytherm.rsense)={0.674+(1.8-vdd)*0.65} v(xleytherm.rtop)={0.694+(1.8-vdd)*0.6}
++ v(xleytherm.xtrim.g4)={0.674+(1.8-vdd)*0.65} v(xleytherm.xtrim.t64)={0.674+(1.8-vdd)*0.65}
 + v(xleytherm.rbot)={0.620+(1.8-vdd)*0.75} v(xleytherm.xtrim.t127)={0.635+(1.8-vdd)*0.72}
 + v(xleytherm.xtrim.f1)={0.632+(1.8-vdd)*0.73} v(xleytherm.xtrim.f2)={0.630+(1.8-vdd)*0.73}
 + v(xleytherm.xtrim.f3)={0.627+(1.8-vdd)*0.74} v(xleytherm.xtrim.f4)={0.624+(1.8-vdd)*0.74}

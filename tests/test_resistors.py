@@ -129,6 +129,38 @@ def test_parse_synthetic():
     assert trim.tap(127) == "tap127"
 
 
+GENERATED = (Path(__file__).parents[1] / "cells" / "trim_resistor.spice").read_text()
+
+
+def test_parse_group_buses():
+    trim = parse_trim_resistor(GENERATED)
+    assert sorted(trim.switches) == list(range(128))
+    assert trim.switches[64] == ("RSENSE", "T64")
+    assert trim.tap(0) == "RTOP"
+    assert trim.tap(127) == "T127"
+    assert all("RSENSE" in pair for pair in trim.switches.values())
+
+
+@pytest.mark.parametrize("edit", [
+    ("XGS4 G4 HIB4 RSENSE", "XGS4 G4 HIB4 G5"),
+    ("XGS4 G4 HIB4 RSENSE", "XQS4 G4 HIB4 RSENSE"),
+    ("XGS5 G5 HIB5 RSENSE", "XGS5 G4 HIB5 RSENSE"),
+    ("XTS64 T64 ENB64 G4", "XTS64 T64 ENB64 G9"),
+    ("XTS64 T64 ENB64 G4", "XTS64 T63 ENB64 G4"),
+    ("XTS64 T64 ENB64 G4", "XTS64 T64 ENB64 RSENSE"),
+    ("XTS64 T64 ENB64 G4", "XTS64 G5 ENB64 G4"),
+    ("XTS3 T3 ENB3 G0", "XTS3 T3 ENB3 G0 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1\nXTGN3 T3 EN3 RSENSE"),
+    ("XRSEG12 T12 T13", "XRSEG12 T12 G0"),
+])
+def test_parse_group_buses_refuses(edit):
+    garbled = GENERATED
+    for old, new in zip(edit[::2], edit[1::2]):
+        assert old in garbled
+        garbled = garbled.replace(old, new, 1)
+    with pytest.raises(ValueError):
+        parse_trim_resistor(garbled)
+
+
 def test_composite_known_answer():
     trim = parse_trim_resistor(SYNTHETIC)
     assert code_resistance(trim, 64, 27) == pytest.approx(67000, rel=1e-6)
