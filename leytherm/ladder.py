@@ -31,7 +31,8 @@ def segment_resistances(trim, temp_c=27.0, corner="nom", process="tt"):
 
 
 def ladder_resistances(trim, temp_c=27.0, corner="nom", process="tt"):
-    """RTOP to RBOT resistance at every code, tap switch excluded."""
+    """Sensed tap to RBOT resistance at every code. The tap and group switches carry no
+    current, so they are left out."""
     return code_resistances(trim, temp_c, corner, process)
 
 
