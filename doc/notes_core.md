@@ -2,20 +2,22 @@
 
 ## Design
 
-The core current flows from the second unit into RTOP, down the whole trim string and into the eight-pnp emitter at RBOT. The decoder closes one minimum transmission gate (nfet_01v8_lvt w=0.42 l=0.15 with pfet_01v8_lvt w=0.42 l=0.35) from the chosen tap onto RSENSE, and RSENSE only drives the amplifier's gate, so the switch carries no current. The fixed res_generic_po and res_xhigh_po section sits below tap 127, and tap 0 is RTOP itself. R(code) is the resistance from the sensed tap to RBOT.
+The core current flows from the second unit into RTOP, down the whole trim string and into the eight-pnp emitter at RBOT. The fixed res_generic_po and res_xhigh_po section sits below tap 127, and tap 0 is RTOP itself. R(code) is the resistance from the sensed tap to RBOT. The decoder closes one tap switch from the chosen tap onto its group bus (G0 to G7, sixteen taps each) and one group switch from that bus onto RSENSE. RSENSE only drives the amplifier's gate, so neither switch carries current. An unselected bus is held at VSS by a minimum nfet, because a floating bus charges towards VDD through its junctions and then passes that leakage into the string through its off switches.
 
-The error amplifier is an NMOS lvt pair (XMAP on RSENSE, XMAN on E1, w=300 l=5 each) with unit-copy loads and a tail of two unit currents. The tail is copied from a full bias unit through XMNB, and XMNR (a copy of an input device on E1) holds XMNB's drain at the tail's own voltage, so the tail copies the unit without the DIBL error of a diode at another VDS. At balance the load gate DA then sits exactly where PBIAS must be, and the amplifier's gain (about 45 dB) only has to absorb what the copies do not match.
+Both switches are two-finger pfet_01v8_lvt (tap switch w=6, group switch w=8, l=0.35) with the tap or the bus on the middle diffusion. The middle diffusion's field edge is only its two short ends, so a tap junction leaks about 2.2 pA at 125 C whatever the width, and the outer diffusions are shared with the neighbours in the row. There is no NMOS half: an nfet junction leaks 7.7 pA a tap out of the string at 125 C, and the PMOS alone conducts at every corner because the sensed tap always sits at E1, at least 0.4 V.
+
+The error amplifier is an NMOS lvt pair (XMAP on RSENSE, XMAN on E1, w=300 l=5 each) with unit-copy loads and a tail of two unit currents. The tail is copied from a full bias unit through XMNB, and XMNR (a copy of an input device on E1) holds XMNB's drain near the tail's own voltage. At balance the load gate DA then sits where PBIAS must be, and the amplifier's gain (about 45 dB) only has to absorb what the copies do not match. The NBIAS devices are short (w=8 l=4), so NBIAS follows the bias unit within a microsecond at start-up. XMCE puts about 10 pF on E1: the loop senses RSENSE minus E1, and with E1 faster than RSENSE the E1 term is what is left at high frequency, with the wrong sign. Slowed below RSENSE, it gives phase lead instead.
 
 | Port | ptat_core | trim_resistor |
 |---|---|---|
 | VDD, VSS | supply | supply of the decoder |
 | PBIAS, PCAS | unit gate and cascode bias | |
 | RTOP | top of the string, fed by the second unit | top of the string (tap 0) |
-| RSENSE | amplifier input, the sensed tap | closed tap switch output |
+| RSENSE | amplifier input, the sensed tap | output of the group switches |
 | RBOT | eight-pnp emitter | bottom of the fixed section |
 | TRIM0 to TRIM6 | | static code, TRIM6 the MSB |
 
-Start-up has three parts. SXA kicks PBIAS and PCAS down while the core is off (weak pull-up against XMS3 on NBIAS). SXB comes from a small comparator of RTOP against E1 (pair ratioed 2:1, so it trips at RTOP = E1 - 0.43 dVBE, that is 0.3 to 0.6 of the working current depending on the code) and kicks PBIAS down while the current is low. XMCL, an lvt device from VDD to PBIAS with its gate on RTOP, lifts PBIAS far above the working current.
+Start-up holds the core on a start diode until it runs, and then hands it to the amplifier. SXA rises with the supply ramp (gate capacitor XMSC and a sixteen-device pull-up gated by NBIAS) and two inverters square it into SXK. While SXK is high, XMSW closes XMSPD (a PMOS diode with the W/L of two units) onto PBIAS and XMSI1 and XMSI2 sink about 1 to 2 uA through it, so PBIAS settles near the working point instead of being pulled to the rail. XMS4 holds PCAS low so the cascodes conduct, and XMSE and XMSF send equal currents into E1 and RBOT. Equal currents keep the two emitters in their 1:8 ratio, so the heavily loaded E1 is charged as fast as RBOT and the amplifier is near balance when it takes over. A copy of 2.3% of the unit (XMSD1 to XMSD6) into XMSDN, mirrored four times by XMS3, pulls SXA down once it outweighs the pull-up, at a quarter to four fifths of the working current. XMCL, an lvt device from VDD to PBIAS with its gate on RTOP, lifts PBIAS far above the working current.
 
 The input pair is XMAP (gate RSENSE, drain DA, source TAIL) and XMAN (gate E1, drain PBIAS, source TAIL). In the top level these are `xleytherm.xptat.xmap` on net `xleytherm.rsense` and `xleytherm.xptat.xman` on net `xleytherm.xptat.e1`.
 
@@ -103,11 +105,31 @@ Figures are settle errors at codes 0, 64 and 127 (current averaged over 28 to 30
 | ff_hot, -40 C | 535.1% | 315% | 0.071% |
 | ff_hot, 125 C | 5.05% | 0.68% | 0.047% |
 
-The row stays open. The next step is a start-up that lands from below without overshoot, for example a kick whose strength is ratioed to the bias unit, so that the core never leaves the region where the amplifier has gain and current.
+Those waveforms showed a relaxation cycle rather than a slow settle: the kick drove the core to 2.5 to 4 uA, the amplifier pulled it back to near zero, its tail (a copy of the core current) then had no current left to climb with, and the comparator, whose tail also came from NBIAS, fired late and started the cycle again.
+
+Later attempts, on the group-bus trim resistor (scratch runs at ss, -40 C and ff, -40 C, codes 0, 64 and 127):
+
+1. PBIAS kick released by a fast detector (a 2.3% unit copy on PBIAS into a small NMOS diode, mirrored onto SXA), comparator removed. The kick still took the core to 3 uA before the detector answered, and the cycle repeated every 7 us at ss, -40 C.
+2. No PBIAS kick. SXK instead injected current into E1 and boosted the amplifier tail, so that the amplifier itself pulled PBIAS down. With a strong boost the core overshot to 2.8 uA and the input pair went into triode; with a weak one the loop rang with the boosted gain until the slow detector let go (codes 0 and 64 still 16% and 1% off at ff, -40 C). The heavily loaded E1 also rose several microseconds after RBOT and RSENSE, so when the start-up let go the amplifier saw too much current and switched the core off.
+3. Start diode with matched E1 and RBOT charge currents, as described above. The core rises to the diode's current without overshoot, and the amplifier takes over near balance. This is the committed design; its figures are in the table above.
+
+The row stays open at ss_cold (-40 and 125 C) and tt, 125 C. What is left is the slow tail after hand-over: the amplifier's slew and bandwidth still follow the core current, so a code whose working current is far from the diode's (code 0 at ss, -40 C, 0.40 uA against about 0.6 uA) dips and climbs back over 10 us. A diode ratio chosen per code, or an amplifier tail with a floor of its own, are the next steps.
+
+### Loop stability
+
+The first amplifier's margin was 42.1 degrees at ss_cold, -40 C. The PMOS-only bus switches raised that point to 48.7 but took ss_cold, 125 C down from 50.6 to 43.6 degrees, where the sensed tap sits near 0.55 V and the switches see 1 V of body bias. Wider switches (w=10 and w=16) gave 2 degrees back. A lighter E1 (XMNR at a fifth of its area) made it worse, 39.7 degrees, which is how the sign of the E1 term showed up. About 10 pF on E1 (XMCE) brought every point to 46.6 degrees or more.
+
+### Kit trap
+
+nfet_01v8 at w=0.42 l=20 stops an ss, -40 C transient at its first time point ("timestep too small" on the 1x pnp), in two different start-up circuits. The same device at l=16 runs, so the start-up sink is two l=16 devices.
 
 ### Tap switch leakage
 
-The minimum transmission gates still lose 0.157 to 0.170% of 0.8 uA at 125 C (resistor bench, all corners), against 0.05%. The kit gives a minimum nfet junction 8.3 pA and a minimum lvt pfet junction 3.9 pA of opposite sign at 125 C, independent of the corner, so 128 taps alone carry at least 0.5 nA (0.06%) with any switch that has a junction on every tap, and the RSENSE side doubles it. Recorded attempts: the first cut's w=72 switches in the current path (24%), minimum transmission gates (0.16%). A PMOS-only lvt switch would inject about 1.0 nA (0.12%) and, with its well at VDD, reaches 156 kOhm at ff, 125 C.
+Minimum transmission gates lost 0.157 to 0.170% of 0.8 uA at 125 C (resistor bench, all corners) against 0.05%. Each tap carried an nfet junction (7.7 pA out at 125 C) and a pfet junction (2.7 pA in), and RSENSE carried 128 more of each. By the per-junction figures, a flat PMOS-only string with two-finger switches would still lose about 0.07%, because RSENSE then has 129 shared diffusions on it. The committed group buses leave 128 tap junctions on the string, and only the selected bus's 17 diffusions and 8 group-switch diffusions on RSENSE: 0.0413 to 0.0468% (ss_cold to ff_hot).
+
+Note that ngspice puts gmin (1e-12 S) across every junction. A PMOS tap junction at VDD minus 0.45 V reads 2.7 pA, of which 1.35 pA is gmin (the same device with ad=pd=0 reads 1.36 pA), so about half of the figure above is the simulator's. The bench keeps the default gmin, and the figure is reported as measured.
+
+Tap and group switches at w=10 and w=16 raised the ss_cold, 125 C phase margin by only 2 degrees, so the narrower switches were kept for their smaller junction area.
 
 ## Crossing runs
 
