@@ -16,8 +16,8 @@ SUPPLIES = (1.62, 1.80, 1.98)
 # A node this far outside 0 to VDD means a false solution
 RAIL_TOLERANCE = 0.005
 
-# Start-up devices are switches or a gate capacitor once the core runs, and XMCE is a capacitor
-EXEMPT = re.compile(r"XMS\w*|XMCE", re.IGNORECASE)
+# Start-up devices are switches or a gate capacitor once the core runs
+EXEMPT = re.compile(r"XMS\w*", re.IGNORECASE)
 
 DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)", re.IGNORECASE | re.MULTILINE)
 

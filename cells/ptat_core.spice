@@ -52,7 +52,7 @@ XMTA TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58
 * tail, second copy
 XMTB TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Bias branch: one unit into the NBIAS diode. XMNR copies an input device at its current
+* Bias branch: one unit into the NBIAS diode. XMNR runs at the input devices' current
 * density, so XMNB's drain sits near the tail's voltage. The NBIAS devices are short,
 * because NBIAS must follow the bias unit within a microsecond at start-up, and a tail a
 * few percent off two units moves E1 minus RSENSE by well under a microvolt.
@@ -62,11 +62,8 @@ XMPBA MPB_1 PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 p
 XMPBB MPB_2 PBIAS MPB_1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * bias unit cascode
 XMPBC NBIAS PCAS MPB_2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* input device copy on E1
-XMNR NBIAS E1 NBD VSS sky130_fd_pr__nfet_01v8_lvt w=300 l=5 ad=87 as=87 pd=600.58 ps=600.58
-* About 10 pF on E1. The loop senses RSENSE minus E1, and a fast E1 leaves a negative
-* term at high frequency, so E1 is made slower than RSENSE to turn it into phase lead.
-XMCE VDD E1 VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=20 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* input devices' W/L on a fifth of their area, to keep E1 light
+XMNR NBIAS E1 NBD VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * 0.4 uA a square: the tail keeps 50 mV of margin at 125 C and code 127
 XMNB NBD NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
