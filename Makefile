@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/leytherm.toml
 
-.PHONY: rate test pytest generated signoff pending clean
+.PHONY: rate test pytest generated signoff pending layout clean
 
 # whole circuit at the typical corner, prints the rate
 rate:
@@ -25,6 +25,11 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# drawn core, for signoff/leytherm_core.toml
+PYTHON_EXE ?= python3
+layout:
+	$(PYTHON_EXE) layout/leytherm_core.py --out build/layout/leytherm_core.gds
 
 clean:
 	rm -rf build spec

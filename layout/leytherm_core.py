@@ -1,0 +1,752 @@
+"""Draws leytherm_core (comparator and charge steering) with klayout.db."""
+import argparse
+import os
+import re
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LAYERS = dict(diff=(65, 20), tap=(65, 44), nwell=(64, 20), poly=(66, 20), licon=(66, 44), li=(67, 20),
+              mcon=(67, 44), met1=(68, 20), via=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20),
+              via3=(70, 44), met4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20),
+              lvtn=(125, 44), hvi=(75, 20), lvid=(81, 60), polyres=(66, 13), urpm=(79, 20),
+              met1_label=(68, 5), met2_label=(69, 5), met3_label=(70, 5), boundary=(235, 4))
+
+MODELS = {
+    "sky130_fd_pr__nfet_01v8": ("n", []),
+    "sky130_fd_pr__nfet_01v8_lvt": ("n", ["lvtn"]),
+    "sky130_fd_pr__nfet_03v3_nvt": ("n", ["lvtn", "hvi", "lvid"]),
+    "sky130_fd_pr__pfet_01v8": ("p", []),
+    "sky130_fd_pr__pfet_01v8_lvt": ("p", ["lvtn"]),
+}
+
+SD = 0.29          # source/drain strip
+DIFF_Y = 0.67      # near gate bar below, 0.21 clear of far-gate ends
+RING = 0.34        # guard ring tap width
+RING_GAP = 0.5     # ring to devices
+ITEM_GAP = 2.0     # between items of a row
+TRACK = 0.6        # channel track pitch
+SPINE = 0.8        # spine pitch
+ROW_START = 2.0    # spines to the first item, clear of MIM plates
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+# netlists
+
+def read_subckts(paths):
+    subckts = {}
+    for path in paths:
+        lines = []
+        for raw in open(path):
+            raw = raw.split("$")[0].rstrip()
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw and not raw.startswith("*"):
+                lines.append(raw)
+        current = None
+        for line in lines:
+            words = line.split()
+            key = words[0].lower()
+            if key == ".subckt":
+                current = dict(ports=[w.lower() for w in words[2:]], port_names=words[2:], devices=[])
+                subckts[words[1].lower()] = current
+            elif key == ".ends":
+                current = None
+            elif current is not None and key.startswith("x"):
+                nodes = [w.lower() for w in words[1:] if "=" not in w]
+                params = dict(w.lower().split("=") for w in words[1:] if "=" in w)
+                current["devices"].append(dict(name=words[0].lower(), nodes=nodes[:-1], model=nodes[-1], params=params))
+    return subckts
+
+
+def flatten(subckts, top):
+    """Kit devices of the top cell, keyed by path (xschmitt.xhigh.xm5), with flat net names."""
+    devices = {}
+
+    def walk(name, path, nets):
+        for dev in subckts[name]["devices"]:
+            mapped = []
+            for node in dev["nodes"]:
+                mapped.append(nets.get(node, (path + "." if path else "") + node))
+            full = (path + "." if path else "") + dev["name"]
+            if dev["model"] in subckts:
+                walk(dev["model"], full, dict(zip(subckts[dev["model"]]["ports"], mapped)))
+            else:
+                devices[full] = dict(model=dev["model"], nodes=mapped,
+                                     params={k: float(v) for k, v in dev["params"].items()})
+
+    walk(top, "", {p: p for p in subckts[top]["ports"]})
+    return devices
+
+
+# drawing
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.trans = db.DCplxTrans()
+
+    def box(self, layer, x1, y1, x2, y2):
+        shape = self.trans * db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.index[layer]).insert(shape)
+
+    def label(self, layer, text, x, y):
+        point = self.trans * db.DPoint(x, y)
+        self.cell.shapes(self.index[layer + "_label"]).insert(db.DText(text, db.DTrans(point.x, point.y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, margin_x, margin_y=None):
+        """Square cuts centred in the box, at least the margins from its edges."""
+        margin_y = margin_x if margin_y is None else margin_y
+        nx = max(1, int((x2 - x1 - 2 * margin_x + space + 1e-6) // (size + space)))
+        ny = max(1, int((y2 - y1 - 2 * margin_y + space + 1e-6) // (size + space)))
+        x0 = snap((x1 + x2 - nx * size - (nx - 1) * space) / 2)
+        y0 = snap((y1 + y2 - ny * size - (ny - 1) * space) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                xa = x0 + i * (size + space)
+                ya = y0 + j * (size + space)
+                self.box(layer, xa, ya, xa + size, ya + size)
+
+    def via1(self, x, y):
+        """Via from met1 to met2 centred at (x, y), with both pads."""
+        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.box("met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+        self.box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+class Pin:
+    def __init__(self, net, x, y):
+        self.net, self.x, self.y = net, x, y
+
+
+class Item:
+    """Something placed in a row: its shapes are drawn by draw(canvas) in a frame whose y = 0 faces
+    the channel; pins are met2 stub tops in that frame."""
+    width = 0.0
+    height = 0.0
+
+    def __init__(self):
+        self.pins = []
+
+
+# transistors
+
+class Island(Item):
+    """One diffusion strip of fingers; fingers are (device, finger width) in order, 'dummy' tokens
+    repeat the neighbouring strip net on both sides."""
+
+    def __init__(self, devices, tokens, w):
+        super().__init__()
+        self.tokens = tokens
+        self.w = w
+        real = [devices[t] for t in tokens if t != "dummy"]
+        self.model = real[0]["model"]
+        self.kind, self.implants = MODELS[self.model]
+        self.l = real[0]["params"]["l"]
+        for dev in real:
+            assert dev["model"] == self.model and dev["params"]["l"] == self.l, tokens
+        self.bulk = real[0]["nodes"][3]
+        for dev in real:
+            assert dev["nodes"][3] == self.bulk, (tokens, "bulk")
+        self.strips, self.gates = self.orient(devices, tokens)
+        names = []
+        for g in self.gates:
+            if g not in names:
+                names.append(g)
+        assert len(names) <= 2, (tokens, names)
+        self.near = names[0]
+        self.far = names[1] if len(names) > 1 else None
+        pitch = SD + self.l
+        self.diff_length = len(tokens) * pitch + SD
+        self.dummies = [k for k, t in enumerate(tokens) if t == "dummy"]
+        assert not (self.dummies and self.far), (tokens, "dummies need a single gate net")
+        assert not self.dummies or self.l >= 0.5, (tokens, "dummy too short for its own contact")
+        self.left = 0.7 if self.far else 0.0
+        self.width = self.left + self.diff_length + 0.7
+        self.height = DIFF_Y + w + (0.67 if self.far or self.dummies else 0.13)
+
+    @staticmethod
+    def orient(devices, tokens):
+        def ends(token, flip):
+            d, g, s = devices[token]["nodes"][:3]
+            return ((s, d) if flip else (d, s)), g
+
+        def solve(i, left):
+            if i == len(tokens):
+                return []
+            token = tokens[i]
+            if token == "dummy":
+                return None
+            for flip in (False, True):
+                (a, b), g = ends(token, flip)
+                if left is None or a == left:
+                    rest = solve(i + 1, b)
+                    if rest is not None:
+                        return [(a, b, g)] + rest
+            return None
+
+        lead = 0
+        while tokens[lead] == "dummy":
+            lead += 1
+        tail = len(tokens)
+        while tokens[tail - 1] == "dummy":
+            tail -= 1
+        assert "dummy" not in tokens[lead:tail], tokens
+        core = tokens[lead:tail]
+        chain = None
+        for flip in (False, True):
+            (a, b), g = ends(core[0], flip)
+            rest = Island.orient_rest(devices, core[1:], b)
+            if rest is not None:
+                chain = [(a, b, g)] + rest
+                break
+        assert chain is not None, ("fingers do not chain", tokens)
+        strips = [chain[0][0]] + [c[1] for c in chain]
+        gates = [c[2] for c in chain]
+        for _ in range(lead):
+            strips.insert(0, strips[0])
+            gates.insert(0, gates[0])
+        for _ in range(len(tokens) - tail):
+            strips.append(strips[-1])
+            gates.append(gates[-1])
+        return strips, gates
+
+    @staticmethod
+    def orient_rest(devices, tokens, left):
+        if not tokens:
+            return []
+        d, g, s = devices[tokens[0]]["nodes"][:3]
+        for a, b in ((d, s), (s, d)):
+            if a == left:
+                rest = Island.orient_rest(devices, tokens[1:], b)
+                if rest is not None:
+                    return [(a, b, g)] + rest
+        return None
+
+    def draw(self, c):
+        w, l = self.w, self.l
+        x0 = self.left
+        x1 = x0 + self.diff_length
+        top = DIFF_Y + w
+        c.box("diff", x0, DIFF_Y, x1, top)
+        for name in self.implants:
+            if name == "lvtn":
+                c.box("lvtn", x0 - 0.18, DIFF_Y - 0.18, x1 + 0.18, top + 0.18)
+            elif name == "lvid":
+                c.box("lvid", x0 - 0.1, DIFF_Y - 0.1, x1 + 0.1, top + 0.1)
+        pitch = SD + l
+        far_bar = top + 0.34
+        for k, net in enumerate(self.strips):
+            xs = x0 + k * pitch
+            xc = xs + SD / 2
+            c.cuts("licon", xs, DIFF_Y, xs + SD, top, 0.17, 0.17, 0.06)
+            c.box("li", xc - 0.085, DIFF_Y - 0.02, xc + 0.085, top + 0.02)
+            c.cuts("mcon", xc - 0.085, DIFF_Y - 0.02, xc + 0.085, top + 0.02, 0.17, 0.19, 0.0)
+            c.box("met1", xc - 0.13, DIFF_Y - 0.08, xc + 0.13, top + 0.08)
+            c.via1(xc, DIFF_Y + 0.1)
+            self.pins.append(Pin(net, xc, DIFF_Y + 0.26))
+        near_x = []
+        far_x = []
+        for k, net in enumerate(self.gates):
+            xg = x0 + k * pitch + SD
+            if k in self.dummies:
+                # gate, source and drain on the outer strip's net, so LVS drops it
+                xm = xg + l / 2
+                xs = xg - SD / 2 if k == 0 else xg + l + SD / 2
+                c.box("poly", xg, DIFF_Y - 0.13, xg + l, far_bar + 0.33)
+                self.gate_contact(c, xm, far_bar, via=False)
+                c.box("met1", min(xm, xs) - 0.13, far_bar - 0.03, max(xm, xs) + 0.13, far_bar + 0.36)
+                c.box("met1", xs - 0.13, top, xs + 0.13, far_bar + 0.36)
+            elif net == self.near:
+                c.box("poly", xg, 0.0, xg + l, top + 0.13)
+                near_x.append(xg)
+            else:
+                c.box("poly", xg, DIFF_Y - 0.13, xg + l, far_bar + 0.33)
+                far_x.append(xg)
+        xc = x1 + 0.45
+        c.box("poly", near_x[0], 0.0, xc + 0.165, 0.33)
+        self.gate_contact(c, xc, 0.0)
+        self.pins.append(Pin(self.near, xc, 0.325))
+        if self.far:
+            xc = x0 - 0.45
+            c.box("poly", xc - 0.165, far_bar, far_x[-1] + l, far_bar + 0.33)
+            self.gate_contact(c, xc, far_bar)
+            c.box("met2", xc - 0.13, 0.0, xc + 0.13, far_bar + 0.325)
+            self.pins.append(Pin(self.far, xc, 0.0))
+
+    @staticmethod
+    def gate_contact(c, x, y, via=True):
+        c.box("licon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+        c.box("npc", x - 0.185, y - 0.02, x + 0.185, y + 0.35)
+        c.box("li", x - 0.085, y, x + 0.085, y + 0.33)
+        c.box("mcon", x - 0.085, y + 0.08, x + 0.085, y + 0.25)
+        c.box("met1", x - 0.13, y - 0.03, x + 0.13, y + 0.36)
+        if via:
+            c.via1(x, y + 0.165)
+
+
+class Group(Item):
+    """Islands of one polarity side by side inside a guard ring tied to their bulk net."""
+
+    def __init__(self, islands, gap=1.0):
+        super().__init__()
+        self.islands = islands
+        self.kind = islands[0].kind
+        self.net = islands[0].bulk
+        for island in islands:
+            assert island.kind == self.kind and island.bulk == self.net
+        self.thick = any("hvi" in i.implants for i in islands)
+        self.gap = gap
+        inner_w = sum(i.width for i in islands) + gap * (len(islands) - 1) + 2 * RING_GAP
+        inner_h = max(i.height for i in islands) + 2 * RING_GAP
+        self.inner = (RING, RING, RING + inner_w, RING + inner_h)
+        self.width = inner_w + 2 * RING
+        self.height = inner_h + 2 * RING
+
+    def draw(self, c):
+        x0, y0, x1, y1 = self.inner
+        ox0, oy0, ox1, oy1 = 0.0, 0.0, self.width, self.height
+        sides = [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, oy0, x0, oy1), (x1, oy0, ox1, oy1)]
+        for k, (a, b, cc, d) in enumerate(sides):
+            c.box("tap", a, b, cc, d)
+            c.box("li", a, b, cc, d)
+            c.box("met1", a, b, cc, d)
+            if k < 2:
+                c.cuts("licon", a, b, cc, d, 0.17, 0.17, 0.2, 0.06)
+                c.cuts("mcon", a, b, cc, d, 0.17, 0.19, 0.2, 0.03)
+            else:
+                c.cuts("licon", a, b + RING + 0.2, cc, d - RING - 0.2, 0.17, 0.17, 0.06, 0.0)
+                c.cuts("mcon", a, b + RING + 0.2, cc, d - RING - 0.2, 0.17, 0.19, 0.03, 0.0)
+        ring_implant = "psdm" if self.kind == "n" else "nsdm"
+        inside_implant = "nsdm" if self.kind == "n" else "psdm"
+        for a, b, cc, d in sides:
+            c.box(ring_implant, a - 0.125, b - 0.125, cc + 0.125, d + 0.125)
+        c.box(inside_implant, x0 + 0.125, y0 + 0.125, x1 - 0.125, y1 - 0.125)
+        if self.kind == "p":
+            c.box("nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
+        if self.thick:
+            c.box("hvi", ox0 - 0.2, oy0 - 0.2, ox1 + 0.2, oy1 + 0.2)
+        c.via1(RING / 2, RING / 2)
+        self.pins.append(Pin(self.net, RING / 2, RING / 2 + 0.16))
+        x = x0 + RING_GAP
+        saved = c.trans
+        for island in self.islands:
+            c.trans = saved * db.DCplxTrans(1, 0, False, x, y0 + RING_GAP)
+            island.pins = []
+            island.draw(c)
+            for pin in island.pins:
+                self.pins.append(Pin(pin.net, x + pin.x, y0 + RING_GAP + pin.y))
+            x += island.width + self.gap
+        c.trans = saved
+
+
+# passives
+
+class Mim(Item):
+    """cap_mim_m3_1 with its bottom-plate tab and its top-plate tab on the channel side."""
+    Y0 = 3.0
+
+    def __init__(self, device, path):
+        super().__init__()
+        self.device = path
+        self.top, self.bottom = device["nodes"][:2]
+        self.w = device["params"]["w"]
+        self.l = device["params"]["l"]
+        self.width = self.w + 0.28
+        self.height = self.Y0 + self.l + 0.14
+
+    def draw(self, c):
+        w, l, y0 = self.w, self.l, self.Y0
+        ox = 0.14
+        c.box("capm", ox, y0, ox + w, y0 + l)
+        c.box("met3", 0.0, y0 - 0.14, w + 0.28, y0 + l + 0.14)
+        c.cuts("via3", ox, y0, ox + w, y0 + l, 0.2, 0.2, 0.2)
+        c.box("met4", ox, y0, ox + w, y0 + l)
+        # bottom plate tab
+        c.box("met3", 0.2, 0.0, 1.4, y0)
+        c.via2(0.8, 0.4)
+        self.pins.append(Pin(self.bottom, 0.8, 0.4))
+        # top plate tab, down to its own met3 island
+        tx = ox + w - 1.4
+        c.box("met4", tx, 0.8, tx + 1.2, y0 + 0.5)
+        c.box("met3", tx, 0.0, tx + 1.2, 1.6)
+        c.box("via3", tx + 0.5, 1.1, tx + 0.7, 1.3)
+        c.via2(tx + 0.6, 0.4)
+        self.pins.append(Pin(self.top, tx + 0.6, 0.4))
+
+
+class Resistor(Item):
+    """res_xhigh_po w=0.35 as an even number of equal straight segments joined head to head."""
+    HEAD = 2.16
+    PITCH = 1.0
+
+    def __init__(self, device, path, segments):
+        super().__init__()
+        self.device = path
+        assert segments % 2 == 0
+        self.a, self.b = device["nodes"][:2]
+        self.w = device["params"]["w"]
+        self.n = segments
+        self.body = snap(device["params"]["l"] / segments)
+        assert abs(self.body * segments - device["params"]["l"]) < 1e-6, "segments must divide l"
+        self.width = (segments - 1) * self.PITCH + self.w + 1.0
+        self.height = 2 * self.HEAD + self.body + 0.5
+
+    def draw(self, c):
+        w, head, body = self.w, self.HEAD, self.body
+        x0 = 0.5
+        y0 = 0.2
+        top = y0 + 2 * head + body
+        xs = [x0 + k * self.PITCH for k in range(self.n)]
+        for k, x in enumerate(xs):
+            c.box("poly", x, y0, x + w, top)
+            c.box("polyres", x, y0 + head, x + w, y0 + head + body)
+            for yh in (y0 + 0.08, y0 + head + body + 0.08):
+                c.box("licon", x + 0.08, yh, x + 0.27, yh + 2.0)
+                c.box("li", x, yh - 0.08, x + w, yh + 2.08)
+                c.cuts("mcon", x, yh, x + w, yh + 2.0, 0.17, 0.19, 0.0, 0.0)
+                c.box("met1", x - 0.03, yh - 0.06, x + w + 0.03, yh + 2.06)
+        for k in range(self.n - 1):
+            xa, xb = xs[k], xs[k + 1]
+            y = y0 + head + body + 0.08 + 1.0 if k % 2 == 0 else y0 + 0.08 + 1.0
+            c.box("met1", xa, y - 0.5, xb + w, y + 0.5)
+        c.box("urpm", x0 - 0.4, y0 - 0.2, xs[-1] + w + 0.4, top + 0.2)
+        c.box("npc", x0 - 0.1, y0 - 0.1, xs[-1] + w + 0.1, top + 0.1)
+        c.box("psdm", x0 - 0.11, y0 - 0.11, xs[-1] + w + 0.11, top + 0.11)
+        for x, net in ((xs[0], self.a), (xs[-1], self.b)):
+            c.via1(x + w / 2, y0 + 0.4)
+            c.box("met2", x + w / 2 - 0.13, 0.0, x + w / 2 + 0.13, y0 + 0.5)
+            self.pins.append(Pin(net, x + w / 2, 0.0))
+
+
+# rows, channels and spines
+
+class Row:
+    def __init__(self, items, facing_up):
+        self.items = items
+        self.facing_up = facing_up
+        self.height = max([i.height for i in items] + [0.0])
+        self.width = sum(i.width for i in items) + ITEM_GAP * max(len(items) - 1, 0)
+
+
+def assign_tracks(nets):
+    """nets: name -> dict(lo, hi, above=set(names that must sit above)). Returns name -> track,
+    track 0 being the one nearest the upper row."""
+    track = {}
+    level = 0
+    while len(track) < len(nets):
+        ready = [n for n in nets if n not in track and all(a in track for a in nets[n]["above"])]
+        if not ready:
+            raise RuntimeError("cyclic stub constraints among " + ", ".join(n for n in nets if n not in track))
+        ready.sort(key=lambda n: nets[n]["lo"])
+        end = -1e9
+        for n in ready:
+            if nets[n]["lo"] > end + 0.6:
+                track[n] = level
+                end = nets[n]["hi"]
+        level += 1
+    return track
+
+
+def check_widths(devices, bands):
+    drawn = {}
+
+    def visit(item):
+        for island in getattr(item, "islands", [item]):
+            for token in getattr(island, "tokens", []):
+                if token != "dummy":
+                    drawn[token] = drawn.get(token, 0.0) + island.w
+
+    for lower, upper in bands:
+        for item in lower.items + upper.items:
+            visit(item)
+            for attr in ("device",):
+                if hasattr(item, attr):
+                    drawn[item.device] = -1
+    for path, dev in devices.items():
+        if dev["model"] in MODELS:
+            assert abs(drawn.get(path, 0.0) - dev["params"]["w"]) < 1e-6, (path, drawn.get(path), dev["params"]["w"])
+        else:
+            assert drawn.get(path) == -1, (path, "not drawn")
+
+
+def route_channel(nets, spine_x, shift):
+    """Track of each net in a channel whose upper row is moved right by shift."""
+    table = {}
+    pins = []
+    for net, e in nets.items():
+        xs = [x + (shift if above else 0.0) for x, above in e["pins"]]
+        pins += [(x + (shift if above else 0.0), above, net) for x, above in e["pins"]]
+        xs += [spine_x[net]] if net in spine_x else []
+        table[net] = dict(lo=min(xs) - 0.2, hi=max(xs) + 0.2, above=set())
+    upper = [(x, net) for x, above, net in pins if above]
+    lower = [(x, net) for x, above, net in pins if not above]
+    for x, net in upper:
+        for x2, net2 in lower:
+            if net2 != net and abs(x2 - x) < 0.4:
+                table[net2]["above"].add(net)
+    return assign_tracks(table)
+
+
+def build(devices, bands, ports, name, probes=()):
+    check_widths(devices, bands)
+    c = Canvas(name)
+    # x placement, left edge at 0
+    for lower, upper in bands:
+        for row in (lower, upper):
+            x = ROW_START
+            for item in row.items:
+                item.x = x
+                x += item.width + ITEM_GAP
+    # global pins per row, in x only
+    channel_nets = []
+    for lower, upper in bands:
+        nets = {}
+        for row, from_above in ((lower, False), (upper, True)):
+            for item in row.items:
+                item.pins = []
+                scratch = Canvas("scratch")
+                item.draw(scratch)
+                for pin in item.pins:
+                    entry = nets.setdefault(pin.net, dict(pins=[]))
+                    entry["pins"].append((item.x + pin.x, from_above))
+        channel_nets.append(nets)
+    count = {}
+    for nets in channel_nets:
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+    pins_of = {}
+    for nets in channel_nets:
+        for net, e in nets.items():
+            pins_of[net] = pins_of.get(net, 0) + len(e["pins"])
+    for nets in channel_nets:
+        for net in [n for n in nets if pins_of[n] == 1 and n not in ports]:
+            del nets[net]
+    spine_nets = [p for p in ports] + sorted(n for n in count if count[n] > 1 and n not in ports)
+    spine_x = {net: -(k + 1) * SPINE for k, net in enumerate(spine_nets)}
+
+    for (lower, upper), nets in zip(bands, channel_nets):
+        for above in (False, True):
+            xs = sorted((x, net) for net, e in nets.items() for x, a in e["pins"] if a == above)
+            for (x, net), (x2, net2) in zip(xs, xs[1:]):
+                if x2 - x < 0.4 and net2 != net:
+                    raise RuntimeError("pins too close: %s %s at %.3f" % (net, net2, x))
+        best = None
+        for step in range(40):
+            shift = 0.1 * step
+            try:
+                tracks = route_channel(nets, spine_x, shift)
+            except RuntimeError:
+                continue
+            count_tracks = max(tracks.values()) + 1 if tracks else 0
+            if best is None or count_tracks < best[0]:
+                best = (count_tracks, shift, tracks)
+        if best is None:
+            raise RuntimeError("no stub order found for a channel")
+        count_tracks, shift, tracks = best
+        for item in upper.items:
+            item.x += shift
+        for net, e in nets.items():
+            e["pins"] = [(x + (shift if a else 0.0), a) for x, a in e["pins"]]
+            e["track"] = tracks[net]
+            xs = [x for x, _ in e["pins"]] + ([spine_x[net]] if net in spine_x else [])
+            e["lo"], e["hi"] = min(xs) - 0.2, max(xs) + 0.2
+        nets["_tracks"] = count_tracks
+
+    # y placement and drawing
+    y = 0.0
+    spine_span = {}
+    for (lower, upper), nets in zip(bands, channel_nets):
+        lower_edge = y + lower.height
+        ntracks = nets.pop("_tracks")
+        upper_edge = lower_edge + TRACK * (ntracks + 1)
+        track_y = lambda k: upper_edge - TRACK * (k + 1)
+        vias = {}
+        for row, edge in ((lower, lower_edge), (upper, upper_edge)):
+            for item in row.items:
+                c.trans = db.DCplxTrans(1, 0, row is lower, item.x, edge)
+                item.pins = []
+                item.draw(c)
+                for pin in item.pins:
+                    if pin.net not in nets:
+                        continue
+                    top = c.trans * db.DPoint(pin.x, pin.y)
+                    ty = track_y(nets[pin.net]["track"])
+                    c.trans = db.DCplxTrans()
+                    c.box("met2", top.x - 0.13, min(top.y, ty) - 0.16, top.x + 0.13, max(top.y, ty) + 0.16)
+                    near = [x for x in vias.setdefault(pin.net, []) if abs(x - top.x) < 0.45]
+                    if near:
+                        c.box("met2", min(near[0], top.x) - 0.13, ty - 0.16, max(near[0], top.x) + 0.13, ty + 0.16)
+                    else:
+                        c.via1(top.x, ty)
+                        vias[pin.net].append(top.x)
+                    c.trans = db.DCplxTrans(1, 0, row is lower, item.x, edge)
+        c.trans = db.DCplxTrans()
+        for net, e in nets.items():
+            ty = track_y(e["track"])
+            c.box("met1", e["lo"], ty - 0.15, e["hi"], ty + 0.15)
+            if net in spine_x:
+                sx = spine_x[net]
+                c.via1(sx, ty)
+                c.via2(sx, ty)
+                lo, hi = spine_span.get(net, (ty, ty))
+                spine_span[net] = (min(lo, ty), max(hi, ty))
+            if net in probes:
+                c.label("met1", probes[net], (e["lo"] + e["hi"]) / 2, ty)
+        y = upper_edge + upper.height + 3.0
+    for net, sx in spine_x.items():
+        lo, hi = spine_span[net]
+        c.box("met3", sx - 0.2, lo - 0.5, sx + 0.2, hi + 0.5)
+        if net in ports:
+            c.label("met3", ports[net], sx, lo)
+    return c
+
+
+# the cells
+
+def cell_files():
+    names = ["leytherm_core", "schmitt", "comparator_bias", "threshold_low", "threshold_high", "sr_latch",
+             "steering"]
+    return [os.path.join(ROOT, "cells", n + ".spice") for n in names]
+
+
+class Parts:
+    """Shorthands for one block's devices, named as in its own netlist."""
+
+    def __init__(self, devices, prefix):
+        self.devices = devices
+        self.prefix = prefix
+
+    def mos(self, spec, w):
+        tokens = [t if t == "dummy" else self.prefix + t.lower() for t in spec.split()]
+        return Island(self.devices, tokens, w)
+
+    def group(self, *islands, gap=1.0):
+        return Group(list(islands), gap)
+
+    def mim(self, name):
+        path = self.prefix + name.lower()
+        return Mim(self.devices[path], path)
+
+    def res(self, name, segments):
+        path = self.prefix + name.lower()
+        return Resistor(self.devices[path], path, segments)
+
+
+def latch_bands(d, prefix):
+    k = Parts(d, prefix)
+    nmos = k.group(k.mos("XQNA XQNB", 0.42), k.mos("XBNA XBNB", 0.42), k.mos("XUPN", 0.42), k.mos("XUBN", 0.42))
+    pmos = k.group(k.mos("XQPA XQPB", 0.84), k.mos("XBPA XBPB", 0.84), k.mos("XUPP", 0.84), k.mos("XUBP", 0.84))
+    return [(Row([nmos], True), Row([pmos], False))]
+
+
+def high_bands(d, prefix):
+    k = Parts(d, prefix)
+    mirror = k.group(k.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2), k.mos("dummy XNR2 dummy", 2),
+                     k.mos("XD9", 1))
+    pairs = k.group(k.mos("XRA XRB", 2), k.mos("XNC1", 2), k.mos("XNC2", 2), k.mos("XSA XSB", 2),
+                    k.mos("XND2 XNO2", 1))
+    clamp = k.group(k.mos("XCD2", 1), k.mos("XCD1", 6.72), k.mos("XCF", 0.42), k.mos("XGN", 0.42),
+                    k.mos("XON", 0.42))
+    native = k.group(k.mos("XM6 XM8 XM8 XM6", 5))
+    sense = k.group(k.mos("XM2", 0.75), k.mos("XM4 XM4", 0.75), k.mos("XM2", 0.75))
+    rail = k.group(k.mos("XM5 XM7 XM7 XM5", 16), k.mos("XM1A XM1B", 2), k.mos("XM3A XM3B XM3C XM3D", 2),
+                   k.mos("XM1C XM1D", 2), k.mos("XPA XPA2", 1), k.mos("XPB XPB2", 1))
+    supply = k.group(k.mos("XPDL XPR XPR XPDL", 20), k.mos("XLA XLB", 2), k.mos("XMP XMP", 8),
+                     k.mos("dummy XGP XPD1 dummy", 1), k.mos("XCS", 1), k.mos("XOP", 0.84))
+    setpoint = k.group(k.mos("XM9", 2))
+    return [
+        (Row([mirror, pairs, clamp], True), Row([rail, setpoint], False)),
+        (Row([native, sense], True), Row([supply], False)),
+        (Row([k.mim("XCG"), k.mim("XCP")], True), Row([k.mim("XCC"), k.res("XRD", 8), k.res("XRR", 10),
+                                                         k.res("XRM", 10)], False)),
+    ]
+
+
+def bias_bands(d, prefix):
+    k = Parts(d, prefix)
+    nmos = k.group(k.mos("dummy XMND dummy", 4), k.mos("dummy XMNC dummy", 2.5))
+    copies = k.group(k.mos("dummy XMLB XMLA XMPA XMPB dummy", 2), k.mos("dummy XMHA XMHB dummy", 2))
+    half = k.group(k.mos("dummy XMCA XMCB dummy", 3), k.mos("XMCC", 5), k.mos("XMPC", 3), k.mos("XMLC", 3),
+                   k.mos("XMHC", 3))
+    return [(Row([nmos, k.mim("XCNB"), k.mim("XCPB")], True), Row([copies, half], False))]
+
+
+def steering_bands(d, prefix):
+    k = Parts(d, prefix)
+    sink = k.group(k.mos("dummy XMNB XMNS XMNS XMNB dummy", 5), k.mos("XMNBC", 2), k.mos("XMNC", 2),
+                   k.mos("XMNN", 1), k.mos("XMSPC XMSPD", 0.42), k.mos("XMSNC XMSND", 0.42))
+    followers = k.group(k.mos("dummy XMNTL XMFBN dummy", 1), k.mos("XMNSB", 1), k.mos("XMDMB XMDMA", 1),
+                        k.mos("XMDS", 2), k.mos("XMNPA XMNPB", 4))
+    units = k.group(k.mos("dummy XMPBB XMPBA XMPNA XMPNB", 6), k.mos("XMPSA XMPSB dummy", 6),
+                    k.mos("XMPBC XMPBC", 5), k.mos("XMPNC XMPNC", 5), k.mos("XMPSC XMPSC", 5))
+    fifths = k.group(k.mos("dummy XMFBB XMFBA XMDTA XMDTB", 1.2), k.mos("XMDSA XMDSB dummy", 1.2),
+                     k.mos("XMFBC", 2), k.mos("XMDPA XMDPB", 4), k.mos("XMNMB XMNMA", 1), k.mos("XMNS2", 4))
+    return [
+        (Row([sink, followers], True), Row([units], False)),
+        (Row([k.mim("XCFB"), k.mim("XCDP"), k.mim("XCDN"), k.res("XRDP", 4), k.res("XRDN", 4)], True),
+         Row([fifths], False)),
+    ]
+
+
+def low_bands(d, prefix):
+    # draft sizes: redrawn when the cell's final netlist arrives
+    k = Parts(d, prefix)
+    mirror = k.group(k.mos("dummy xbias xtail xtail xfsink dummy", 4), k.mos("xnstr", 1),
+                     k.mos("xdgm xfm xfr", 2), k.mos("xdgn", 2), k.mos("xs2a xs2b", 2), k.mos("xgnd xgns", 1),
+                     k.mos("xmh", 0.42), k.mos("xi1n", 0.42))
+    native = k.group(k.mos("xm2", 2), k.mos("xm4 xm4", 2), k.mos("xm2", 2))
+    long_pair = k.group(k.mos("xm6 xm8 xm8 xm6", 2))
+    rail = k.group(k.mos("xm5 xm7 xm7 xm5", 4), k.mos("xm1 xm1 xm1 xm1", 6), k.mos(" ".join(["xm3"] * 8), 6),
+                   k.mos("xm1 xm1 xm1 xm1", 6), k.mos("xm3f xm3f xm3f xm3f", 6), k.mos("xm7f", 4),
+                   k.mos("xca1", 4), k.mos("xca3", 4), k.mos("xpstr", 3), k.mos("xsgn xsgm", 1))
+    supply = k.group(k.mos("xpass", 2), k.mos("xs2da xga", 2), k.mos("xs2db xgb", 2), k.mos("xmhl", 2),
+                     k.mos("xi1p", 0.84))
+    return [
+        (Row([mirror, native, long_pair], True), Row([rail, supply], False)),
+        (Row([k.mim("xcp"), k.mim("xcs"), k.mim("xcg"), k.res("xrs", 4)], True), Row([], False)),
+    ]
+
+
+BLOCKS = {
+    "sr_latch": ("xschmitt.xlatch.", latch_bands),
+    "threshold_high": ("xschmitt.xhigh.", high_bands),
+    "comparator_bias": ("xschmitt.xbias.", bias_bands),
+    "steering": ("xsteering.", steering_bands),
+    "threshold_low": ("xschmitt.xlow.", low_bands),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cell", default="leytherm_core")
+    parser.add_argument("--out", default=os.path.join(ROOT, "build", "layout", "leytherm_core.gds"))
+    args = parser.parse_args()
+    subckts = read_subckts(cell_files())
+    devices = flatten(subckts, args.cell)
+    if args.cell == "leytherm_core":
+        bands = []
+        for prefix, bands_of in BLOCKS.values():
+            bands += bands_of(devices, prefix)
+    else:
+        bands = BLOCKS[args.cell][1](devices, "")
+    ports = {p: n for p, n in zip(subckts[args.cell]["ports"], subckts[args.cell]["port_names"])}
+    canvas = build(devices, bands, ports, args.cell)
+    os.makedirs(os.path.dirname(args.out), exist_ok=True)
+    canvas.layout.write(args.out)
+
+
+if __name__ == "__main__":
+    main()
