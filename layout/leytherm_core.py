@@ -27,7 +27,6 @@ RING = 0.34        # guard ring tap width
 RING_GAP = 0.5     # ring to devices
 ITEM_GAP = 2.0     # between items of a row
 TRACK = 0.6        # channel track pitch
-SPINE = 0.8        # spine pitch
 ROW_START = 2.0    # spines to the first item, clear of MIM plates
 
 
@@ -298,22 +297,54 @@ class Island(Item):
 
 
 class Group(Item):
-    """Islands of one polarity side by side inside a guard ring tied to their bulk net."""
+    """Islands of one polarity inside a guard ring tied to their bulk net, in sub-rows (offset, islands)
+    from the channel side out. The stubs of an outer sub-row cross the inner ones, so its strips are
+    offset to fall between theirs."""
+    SUB_GAP = 0.8
 
-    def __init__(self, islands, gap=1.0):
+    def __init__(self, rows, gap=1.0):
         super().__init__()
-        self.islands = islands
+        rows = self.place(rows, gap)
+        self.rows = rows
+        self.islands = [i for _, row in rows for i in row]
+        islands = self.islands
         self.kind = islands[0].kind
         self.net = islands[0].bulk
         for island in islands:
             assert island.kind == self.kind and island.bulk == self.net
         self.thick = any("hvi" in i.implants for i in islands)
         self.gap = gap
-        inner_w = sum(i.width for i in islands) + gap * (len(islands) - 1) + 2 * RING_GAP
-        inner_h = max(i.height for i in islands) + 2 * RING_GAP
+        inner_w = max(offset + sum(i.width for i in row) + gap * (len(row) - 1) for offset, row in rows)
+        inner_w += 2 * RING_GAP
+        inner_h = sum(max(i.height for i in row) for _, row in rows) + self.SUB_GAP * (len(rows) - 1)
+        inner_h += 2 * RING_GAP
         self.inner = (RING, RING, RING + inner_w, RING + inner_h)
         self.width = inner_w + 2 * RING
         self.height = inner_h + 2 * RING
+
+    @staticmethod
+    def place(rows, gap):
+        """Fills in missing sub-row offsets with the smallest that keeps every stub 0.5 from the
+        stubs of other nets already placed."""
+        taken = []
+        placed = []
+        for offset, row in rows:
+            pins = []
+            x = 0.0
+            for island in row:
+                island.pins = []
+                island.draw(Canvas("scratch"))
+                pins += [(x + p.x, p.net) for p in island.pins]
+                x += island.width + gap
+            choices = [offset] if offset is not None else [0.25 * k for k in range(81)]
+            for choice in choices:
+                if all(abs(px + choice - tx) >= 0.5 or net == tnet for px, net in pins for tx, tnet in taken):
+                    break
+            else:
+                raise RuntimeError("no offset for sub-row " + " ".join(i.tokens[0] for i in row))
+            taken += [(px + choice, net) for px, net in pins]
+            placed.append((choice, row))
+        return placed
 
     def draw(self, c):
         x0, y0, x1, y1 = self.inner
@@ -340,15 +371,18 @@ class Group(Item):
             c.box("hvi", ox0 - 0.2, oy0 - 0.2, ox1 + 0.2, oy1 + 0.2)
         c.via1(RING / 2, RING / 2)
         self.pins.append(Pin(self.net, RING / 2, RING / 2 + 0.16))
-        x = x0 + RING_GAP
         saved = c.trans
-        for island in self.islands:
-            c.trans = saved * db.DCplxTrans(1, 0, False, x, y0 + RING_GAP)
-            island.pins = []
-            island.draw(c)
-            for pin in island.pins:
-                self.pins.append(Pin(pin.net, x + pin.x, y0 + RING_GAP + pin.y))
-            x += island.width + self.gap
+        y = y0 + RING_GAP
+        for offset, row in self.rows:
+            x = x0 + RING_GAP + offset
+            for island in row:
+                c.trans = saved * db.DCplxTrans(1, 0, False, x, y)
+                island.pins = []
+                island.draw(c)
+                for pin in island.pins:
+                    self.pins.append(Pin(pin.net, x + pin.x, y + pin.y))
+                x += island.width + self.gap
+            y += max(i.height for i in row) + self.SUB_GAP
         c.trans = saved
 
 
@@ -503,30 +537,24 @@ def route_channel(nets, spine_x, shift):
 def build(devices, bands, ports, name, probes=()):
     check_widths(devices, bands)
     c = Canvas(name)
-    # x placement, left edge at 0
     for lower, upper in bands:
         for row in (lower, upper):
             x = ROW_START
             for item in row.items:
                 item.x = x
                 x += item.width + ITEM_GAP
-    # global pins per row, in x only
+
+    # pins of each channel, in x only
     channel_nets = []
     for lower, upper in bands:
         nets = {}
         for row, from_above in ((lower, False), (upper, True)):
             for item in row.items:
                 item.pins = []
-                scratch = Canvas("scratch")
-                item.draw(scratch)
+                item.draw(Canvas("scratch"))
                 for pin in item.pins:
-                    entry = nets.setdefault(pin.net, dict(pins=[]))
-                    entry["pins"].append((item.x + pin.x, from_above))
+                    nets.setdefault(pin.net, dict(pins=[]))["pins"].append((item.x + pin.x, from_above))
         channel_nets.append(nets)
-    count = {}
-    for nets in channel_nets:
-        for net in nets:
-            count[net] = count.get(net, 0) + 1
     pins_of = {}
     for nets in channel_nets:
         for net, e in nets.items():
@@ -534,9 +562,8 @@ def build(devices, bands, ports, name, probes=()):
     for nets in channel_nets:
         for net in [n for n in nets if pins_of[n] == 1 and n not in ports]:
             del nets[net]
-    spine_nets = [p for p in ports] + sorted(n for n in count if count[n] > 1 and n not in ports)
-    spine_x = {net: -(k + 1) * SPINE for k, net in enumerate(spine_nets)}
 
+    # upper row shift of each channel, for the fewest tracks
     for (lower, upper), nets in zip(bands, channel_nets):
         for above in (False, True):
             xs = sorted((x, net) for net, e in nets.items() for x, a in e["pins"] if a == above)
@@ -547,44 +574,85 @@ def build(devices, bands, ports, name, probes=()):
         for step in range(40):
             shift = 0.1 * step
             try:
-                tracks = route_channel(nets, spine_x, shift)
+                tracks = route_channel(nets, {}, shift)
             except RuntimeError:
                 continue
-            count_tracks = max(tracks.values()) + 1 if tracks else 0
-            if best is None or count_tracks < best[0]:
-                best = (count_tracks, shift, tracks)
+            if best is None or max(tracks.values()) < best[0]:
+                best = (max(tracks.values()), shift)
         if best is None:
             raise RuntimeError("no stub order found for a channel")
-        count_tracks, shift, tracks = best
+        shift = best[1]
         for item in upper.items:
             item.x += shift
-        for net, e in nets.items():
+        for e in nets.values():
             e["pins"] = [(x + (shift if a else 0.0), a) for x, a in e["pins"]]
-            e["track"] = tracks[net]
+
+    # spines: met3 columns joining a net's trunks in several channels, kept off MIM rows
+    spine_x = {}
+    used = []
+    width = max(max([i.x + i.width for i in row.items] + [0.0]) for band in bands for row in band)
+    spanning = {}
+    for k, nets in enumerate(channel_nets):
+        for net in nets:
+            spanning.setdefault(net, []).append(k)
+    order = sorted((n for n in spanning if len(spanning[n]) > 1), key=lambda n: -(max(spanning[n]) - min(spanning[n])))
+    for net in order:
+        first, last = min(spanning[net]), max(spanning[net])
+        blocked = []
+        for k in range(first, last + 1):
+            stubs = [x for e in channel_nets[k].values() for x, _ in e["pins"]]
+            if k in spanning[net]:
+                blocked += [(x - 0.5, x + 0.5) for x in stubs]
+        for k in range(first + 1, last + 1):
+            for row in (bands[k - 1][1], bands[k][0]):
+                blocked += [(i.x - 1.5, i.x + i.width + 1.5) for i in row.items if isinstance(i, Mim)]
+        blocked += [(x - 0.75, x + 0.75) for x, a, b in used if not (b < first or a > last)]
+        spans = [(min(x for x, _ in channel_nets[k][net]["pins"]), max(x for x, _ in channel_nets[k][net]["pins"]))
+                 for k in spanning[net]]
+        best = None
+        for step in range(int(width / 0.05)):
+            x = ROW_START + 0.05 * step
+            if any(a < x < b for a, b in blocked):
+                continue
+            cost = sum(max(0.0, lo - x, x - hi) for lo, hi in spans)
+            if best is None or cost < best[0]:
+                best = (cost, x)
+        if best is None:
+            raise RuntimeError("no room for the spine of " + net)
+        spine_x[net] = best[1]
+        used.append((best[1], first, last))
+
+    for nets in channel_nets:
+        for net, e in nets.items():
             xs = [x for x, _ in e["pins"]] + ([spine_x[net]] if net in spine_x else [])
             e["lo"], e["hi"] = min(xs) - 0.2, max(xs) + 0.2
-        nets["_tracks"] = count_tracks
+        tracks = route_channel(nets, spine_x, 0.0)
+        for net, e in nets.items():
+            e["track"] = tracks[net]
 
     # y placement and drawing
     y = 0.0
     spine_span = {}
     for (lower, upper), nets in zip(bands, channel_nets):
+        ntracks = max([e["track"] for e in nets.values()] + [-1]) + 1
         lower_edge = y + lower.height
-        ntracks = nets.pop("_tracks")
-        upper_edge = lower_edge + TRACK * (ntracks + 1)
-        track_y = lambda k: upper_edge - TRACK * (k + 1)
+        lower_margin = 1.5 if any(isinstance(i, Mim) for i in lower.items) else 0.0
+        upper_margin = 1.5 if any(isinstance(i, Mim) for i in upper.items) else 0.0
+        upper_edge = lower_edge + lower_margin + upper_margin + TRACK * (ntracks + 1)
+        track_y = lambda k: upper_edge - upper_margin - TRACK * (k + 1)
         vias = {}
         for row, edge in ((lower, lower_edge), (upper, upper_edge)):
             for item in row.items:
-                c.trans = db.DCplxTrans(1, 0, row is lower, item.x, edge)
+                trans = db.DCplxTrans(1, 0, row is lower, item.x, edge)
+                c.trans = trans
                 item.pins = []
                 item.draw(c)
+                c.trans = db.DCplxTrans()
                 for pin in item.pins:
                     if pin.net not in nets:
                         continue
-                    top = c.trans * db.DPoint(pin.x, pin.y)
+                    top = trans * db.DPoint(pin.x, pin.y)
                     ty = track_y(nets[pin.net]["track"])
-                    c.trans = db.DCplxTrans()
                     c.box("met2", top.x - 0.13, min(top.y, ty) - 0.16, top.x + 0.13, max(top.y, ty) + 0.16)
                     near = [x for x in vias.setdefault(pin.net, []) if abs(x - top.x) < 0.45]
                     if near:
@@ -592,23 +660,22 @@ def build(devices, bands, ports, name, probes=()):
                     else:
                         c.via1(top.x, ty)
                         vias[pin.net].append(top.x)
-                    c.trans = db.DCplxTrans(1, 0, row is lower, item.x, edge)
-        c.trans = db.DCplxTrans()
         for net, e in nets.items():
             ty = track_y(e["track"])
             c.box("met1", e["lo"], ty - 0.15, e["hi"], ty + 0.15)
             if net in spine_x:
-                sx = spine_x[net]
-                c.via1(sx, ty)
-                c.via2(sx, ty)
+                c.via1(spine_x[net], ty)
+                c.via2(spine_x[net], ty)
                 lo, hi = spine_span.get(net, (ty, ty))
                 spine_span[net] = (min(lo, ty), max(hi, ty))
+            elif net in ports:
+                c.label("met1", ports[net], (e["lo"] + e["hi"]) / 2, ty)
             if net in probes:
                 c.label("met1", probes[net], (e["lo"] + e["hi"]) / 2, ty)
-        y = upper_edge + upper.height + 3.0
+        y = upper_edge + upper.height + 2.5
     for net, sx in spine_x.items():
         lo, hi = spine_span[net]
-        c.box("met3", sx - 0.2, lo - 0.5, sx + 0.2, hi + 0.5)
+        c.box("met3", sx - 0.2, lo - 0.2, sx + 0.2, hi + 0.2)
         if net in ports:
             c.label("met3", ports[net], sx, lo)
     return c
@@ -634,7 +701,10 @@ class Parts:
         return Island(self.devices, tokens, w)
 
     def group(self, *islands, gap=1.0):
-        return Group(list(islands), gap)
+        return Group([(0.0, list(islands))], gap)
+
+    def stack(self, *rows, gap=1.0):
+        return Group([(offset, list(islands)) for offset, islands in rows], gap)
 
     def mim(self, name):
         path = self.prefix + name.lower()
@@ -645,105 +715,95 @@ class Parts:
         return Resistor(self.devices[path], path, segments)
 
 
-def latch_bands(d, prefix):
-    k = Parts(d, prefix)
-    nmos = k.group(k.mos("XQNA XQNB", 0.42), k.mos("XBNA XBNB", 0.42), k.mos("XUPN", 0.42), k.mos("XUBN", 0.42))
-    pmos = k.group(k.mos("XQPA XQPB", 0.84), k.mos("XBPA XBPB", 0.84), k.mos("XUPP", 0.84), k.mos("XUBP", 0.84))
-    return [(Row([nmos], True), Row([pmos], False))]
+def low_items(k):
+    """threshold_low, from its draft netlist: redrawn when the final sizes arrive."""
+    return dict(
+        mirror=k.group(k.mos("dummy xbias xtail xtail xfsink dummy", 4), k.mos("xnstr", 1)),
+        small_n=k.group(k.mos("xdgm xfm xfr", 2), k.mos("xdgn", 2), k.mos("xs2a xs2b", 2), k.mos("xgnd xgns", 1),
+                        k.mos("xmh", 0.42), k.mos("xi1n", 0.42)),
+        native=k.group(k.mos("xm2", 2), k.mos("xm4 xm4", 2), k.mos("xm2", 2)),
+        long_pair=k.mos("xm6 xm8 xm8 xm6", 2),
+        rail=k.group(k.mos("xm5 xm7 xm7 xm5", 4), k.mos("xm1 xm1 xm1 xm1", 6), k.mos(" ".join(["xm3"] * 8), 6),
+                     k.mos("xm1 xm1 xm1 xm1", 6), k.mos("xm3f xm3f xm3f xm3f", 6), k.mos("xm7f", 4),
+                     k.mos("xca1", 4), k.mos("xca3", 4), k.mos("xpstr", 3), k.mos("xsgn xsgm", 1)),
+        supply=k.group(k.mos("xpass", 2), k.mos("xs2da xga", 2), k.mos("xs2db xgb", 2), k.mos("xmhl", 2),
+                       k.mos("xi1p", 0.84)),
+        caps=[k.mim("xcp"), k.mim("xcs"), k.mim("xcg")],
+        res=[k.res("xrs", 4)],
+    )
 
 
-def high_bands(d, prefix):
-    k = Parts(d, prefix)
-    mirror = k.group(k.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2), k.mos("dummy XNR2 dummy", 2),
-                     k.mos("XD9", 1))
-    pairs = k.group(k.mos("XRA XRB", 2), k.mos("XNC1", 2), k.mos("XNC2", 2), k.mos("XSA XSB", 2),
-                    k.mos("XND2 XNO2", 1))
-    clamp = k.group(k.mos("XCD2", 1), k.mos("XCD1", 6.72), k.mos("XCF", 0.42), k.mos("XGN", 0.42),
-                    k.mos("XON", 0.42))
-    native = k.group(k.mos("XM6 XM8 XM8 XM6", 5))
-    sense = k.group(k.mos("XM2", 0.75), k.mos("XM4 XM4", 0.75), k.mos("XM2", 0.75))
-    rail = k.group(k.mos("XM5 XM7 XM7 XM5", 16), k.mos("XM1A XM1B", 2), k.mos("XM3A XM3B XM3C XM3D", 2),
-                   k.mos("XM1C XM1D", 2), k.mos("XPA XPA2", 1), k.mos("XPB XPB2", 1))
-    supply = k.group(k.mos("XPDL XPR XPR XPDL", 20), k.mos("XLA XLB", 2), k.mos("XMP XMP", 8),
-                     k.mos("dummy XGP XPD1 dummy", 1), k.mos("XCS", 1), k.mos("XOP", 0.84))
-    setpoint = k.group(k.mos("XM9", 2))
+def core_bands(d):
+    high = Parts(d, "xschmitt.xhigh.")
+    bias = Parts(d, "xschmitt.xbias.")
+    latch = Parts(d, "xschmitt.xlatch.")
+    steer = Parts(d, "xsteering.")
+    low = low_items(Parts(d, "xschmitt.xlow."))
+
+    # PMOS mirrors on PBIAS and PBC, L = 20, in two stacks on VDD
+    units = Group([
+        (0.0, [steer.mos("dummy XMPBB XMPBA XMPNA XMPNB", 6)]),
+        (None, [steer.mos("XMPSA XMPSB dummy", 6), steer.mos("XMDSA XMDSB dummy", 1.2)]),
+        (None, [steer.mos("dummy XMFBB XMFBA XMDTA XMDTB", 1.2)]),
+        (None, [bias.mos("dummy XMLB XMLA XMPA XMPB dummy", 2)]),
+        (None, [bias.mos("dummy XMCA XMCB dummy", 3)]),
+    ])
+    copies = Group([
+        (0.0, [high.mos("XPDL XPR XPR XPDL", 20)]),
+        (None, [bias.mos("dummy XMHA XMHB dummy", 2)]),
+    ])
+    cascodes = steer.group(steer.mos("XMPBC XMPBC", 5), steer.mos("XMPNC XMPNC", 5), steer.mos("XMPSC XMPSC", 5),
+                           bias.mos("XMCC", 5), bias.mos("XMPC", 3), bias.mos("XMLC", 3), bias.mos("XMHC", 3))
+    steer_p = steer.group(steer.mos("XMFBC", 2), steer.mos("XMDPA XMDPB", 4), steer.mos("XMNMB XMNMA", 1),
+                          steer.mos("XMNS2", 4))
+    high_p = high.group(high.mos("XLA XLB", 2), high.mos("XMP XMP", 8), high.mos("dummy XGP XPD1 dummy", 1),
+                        high.mos("XCS", 1), high.mos("XOP", 0.84))
+    high_rail = high.group(high.mos("XM5 XM7 XM7 XM5", 16), high.mos("XM1A XM1B", 2),
+                           high.mos("XM3A XM3B XM3C XM3D", 2), high.mos("XM1C XM1D", 2), high.mos("XPA XPA2", 1),
+                           high.mos("XPB XPB2", 1))
+    latch_p = latch.group(latch.mos("XQPA XQPB", 0.84), latch.mos("XBPA XBPB", 0.84), latch.mos("XUPP", 0.84),
+                          latch.mos("XUBP", 0.84))
+
+    # NMOS
+    high_mirror = high.group(high.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2),
+                             high.mos("dummy XNR2 dummy", 2), high.mos("XD9", 1))
+    high_pairs = high.group(high.mos("XRA XRB", 2), high.mos("XNC1", 2), high.mos("XNC2", 2),
+                            high.mos("XSA XSB", 2), high.mos("XND2 XNO2", 1))
+    high_clamp = high.group(high.mos("XCD2", 1), high.mos("XCD1", 6.72), high.mos("XCF", 0.42),
+                            high.mos("XGN", 0.42), high.mos("XON", 0.42))
+    high_native = high.group(high.mos("XM6 XM8 XM8 XM6", 5))
+    sense = Group([(0.0, [high.mos("XM2", 0.75), high.mos("XM4 XM4", 0.75), high.mos("XM2", 0.75)]),
+                   (None, [low["long_pair"]])])
+    sink = steer.group(steer.mos("dummy XMNB XMNS XMNS XMNB dummy", 5), steer.mos("XMNBC", 2), steer.mos("XMNC", 2),
+                       steer.mos("XMNN", 1), steer.mos("XMSPC XMSPD", 0.42), steer.mos("XMSNC XMSND", 0.42))
+    followers = steer.group(steer.mos("dummy XMNTL XMFBN dummy", 1), steer.mos("XMNSB", 1),
+                            steer.mos("XMDMB XMDMA", 1), steer.mos("XMDS", 2), steer.mos("XMNPA XMNPB", 4))
+    bias_n = bias.group(bias.mos("dummy XMND dummy", 4), bias.mos("dummy XMNC dummy", 2.5))
+    latch_n = latch.group(latch.mos("XQNA XQNB", 0.42), latch.mos("XBNA XBNB", 0.42), latch.mos("XUPN", 0.42),
+                          latch.mos("XUBN", 0.42))
+
     return [
-        (Row([mirror, pairs, clamp], True), Row([rail, setpoint], False)),
-        (Row([native, sense], True), Row([supply], False)),
-        (Row([k.mim("XCG"), k.mim("XCP")], True), Row([k.mim("XCC"), k.res("XRD", 8), k.res("XRR", 10),
-                                                         k.res("XRM", 10)], False)),
+        (Row([high_mirror, high_pairs, high_clamp, high_native, latch_n], True), Row([units, latch_p], False)),
+        (Row([sink, followers, low["native"], low["small_n"]], True),
+         Row([copies, high.group(high.mos("XM9", 2))], False)),
+        (Row([sense, bias_n, low["mirror"]], True), Row([high_rail, low["supply"], steer_p], False)),
+        (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True),
+         Row([low["rail"], high_p, cascodes], False)),
+        (Row([], True), Row([high.mim("XCC"), bias.mim("XCNB"), bias.mim("XCPB"), steer.mim("XCFB"),
+                             steer.mim("XCDP"), steer.mim("XCDN"), low["caps"][2], high.res("XRD", 8),
+                             high.res("XRR", 10), high.res("XRM", 10), steer.res("XRDP", 4), steer.res("XRDN", 4)]
+                            + low["res"], False)),
     ]
-
-
-def bias_bands(d, prefix):
-    k = Parts(d, prefix)
-    nmos = k.group(k.mos("dummy XMND dummy", 4), k.mos("dummy XMNC dummy", 2.5))
-    copies = k.group(k.mos("dummy XMLB XMLA XMPA XMPB dummy", 2), k.mos("dummy XMHA XMHB dummy", 2))
-    half = k.group(k.mos("dummy XMCA XMCB dummy", 3), k.mos("XMCC", 5), k.mos("XMPC", 3), k.mos("XMLC", 3),
-                   k.mos("XMHC", 3))
-    return [(Row([nmos, k.mim("XCNB"), k.mim("XCPB")], True), Row([copies, half], False))]
-
-
-def steering_bands(d, prefix):
-    k = Parts(d, prefix)
-    sink = k.group(k.mos("dummy XMNB XMNS XMNS XMNB dummy", 5), k.mos("XMNBC", 2), k.mos("XMNC", 2),
-                   k.mos("XMNN", 1), k.mos("XMSPC XMSPD", 0.42), k.mos("XMSNC XMSND", 0.42))
-    followers = k.group(k.mos("dummy XMNTL XMFBN dummy", 1), k.mos("XMNSB", 1), k.mos("XMDMB XMDMA", 1),
-                        k.mos("XMDS", 2), k.mos("XMNPA XMNPB", 4))
-    units = k.group(k.mos("dummy XMPBB XMPBA XMPNA XMPNB", 6), k.mos("XMPSA XMPSB dummy", 6),
-                    k.mos("XMPBC XMPBC", 5), k.mos("XMPNC XMPNC", 5), k.mos("XMPSC XMPSC", 5))
-    fifths = k.group(k.mos("dummy XMFBB XMFBA XMDTA XMDTB", 1.2), k.mos("XMDSA XMDSB dummy", 1.2),
-                     k.mos("XMFBC", 2), k.mos("XMDPA XMDPB", 4), k.mos("XMNMB XMNMA", 1), k.mos("XMNS2", 4))
-    return [
-        (Row([sink, followers], True), Row([units], False)),
-        (Row([k.mim("XCFB"), k.mim("XCDP"), k.mim("XCDN"), k.res("XRDP", 4), k.res("XRDN", 4)], True),
-         Row([fifths], False)),
-    ]
-
-
-def low_bands(d, prefix):
-    # draft sizes: redrawn when the cell's final netlist arrives
-    k = Parts(d, prefix)
-    mirror = k.group(k.mos("dummy xbias xtail xtail xfsink dummy", 4), k.mos("xnstr", 1),
-                     k.mos("xdgm xfm xfr", 2), k.mos("xdgn", 2), k.mos("xs2a xs2b", 2), k.mos("xgnd xgns", 1),
-                     k.mos("xmh", 0.42), k.mos("xi1n", 0.42))
-    native = k.group(k.mos("xm2", 2), k.mos("xm4 xm4", 2), k.mos("xm2", 2))
-    long_pair = k.group(k.mos("xm6 xm8 xm8 xm6", 2))
-    rail = k.group(k.mos("xm5 xm7 xm7 xm5", 4), k.mos("xm1 xm1 xm1 xm1", 6), k.mos(" ".join(["xm3"] * 8), 6),
-                   k.mos("xm1 xm1 xm1 xm1", 6), k.mos("xm3f xm3f xm3f xm3f", 6), k.mos("xm7f", 4),
-                   k.mos("xca1", 4), k.mos("xca3", 4), k.mos("xpstr", 3), k.mos("xsgn xsgm", 1))
-    supply = k.group(k.mos("xpass", 2), k.mos("xs2da xga", 2), k.mos("xs2db xgb", 2), k.mos("xmhl", 2),
-                     k.mos("xi1p", 0.84))
-    return [
-        (Row([mirror, native, long_pair], True), Row([rail, supply], False)),
-        (Row([k.mim("xcp"), k.mim("xcs"), k.mim("xcg"), k.res("xrs", 4)], True), Row([], False)),
-    ]
-
-
-BLOCKS = {
-    "sr_latch": ("xschmitt.xlatch.", latch_bands),
-    "threshold_high": ("xschmitt.xhigh.", high_bands),
-    "comparator_bias": ("xschmitt.xbias.", bias_bands),
-    "steering": ("xsteering.", steering_bands),
-    "threshold_low": ("xschmitt.xlow.", low_bands),
-}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--cell", default="leytherm_core")
     parser.add_argument("--out", default=os.path.join(ROOT, "build", "layout", "leytherm_core.gds"))
     args = parser.parse_args()
     subckts = read_subckts(cell_files())
-    devices = flatten(subckts, args.cell)
-    if args.cell == "leytherm_core":
-        bands = []
-        for prefix, bands_of in BLOCKS.values():
-            bands += bands_of(devices, prefix)
-    else:
-        bands = BLOCKS[args.cell][1](devices, "")
-    ports = {p: n for p, n in zip(subckts[args.cell]["ports"], subckts[args.cell]["port_names"])}
-    canvas = build(devices, bands, ports, args.cell)
+    devices = flatten(subckts, "leytherm_core")
+    ports = {p: n for p, n in zip(subckts["leytherm_core"]["ports"], subckts["leytherm_core"]["port_names"])}
+    canvas = build(devices, core_bands(devices), ports, "leytherm_core")
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     canvas.layout.write(args.out)
 
