@@ -782,17 +782,20 @@ def core_bands(d):
     latch_n = latch.group(latch.mos("XQNA XQNB", 0.42), latch.mos("XBNA XBNB", 0.42), latch.mos("XUPN", 0.42),
                           latch.mos("XUBN", 0.42))
 
+    caps = [high.mim("XCC"), bias.mim("XCNB"), bias.mim("XCPB"), steer.mim("XCFB"), steer.mim("XCDP"),
+            steer.mim("XCDN"), low["caps"][2]]
+    resistors = [high.res("XRD", 8), high.res("XRR", 10), high.res("XRM", 10), steer.res("XRDP", 4),
+                 steer.res("XRDN", 4)] + low["res"]
+    setpoint = high.group(high.mos("XM9", 2))
+
+    # MIMs only in the outermost rows, so no spine has to cross one
     return [
-        (Row([high_mirror, high_pairs, high_clamp, high_native, latch_n], True), Row([units, latch_p], False)),
-        (Row([sink, followers, low["native"], low["small_n"]], True),
-         Row([copies, high.group(high.mos("XM9", 2))], False)),
-        (Row([sense, bias_n, low["mirror"]], True), Row([high_rail, low["supply"], steer_p], False)),
         (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True),
-         Row([low["rail"], high_p, cascodes], False)),
-        (Row([], True), Row([high.mim("XCC"), bias.mim("XCNB"), bias.mim("XCPB"), steer.mim("XCFB"),
-                             steer.mim("XCDP"), steer.mim("XCDN"), low["caps"][2], high.res("XRD", 8),
-                             high.res("XRR", 10), high.res("XRM", 10), steer.res("XRDP", 4), steer.res("XRDN", 4)]
-                            + low["res"], False)),
+         Row([units, latch_p, setpoint, low["supply"]], False)),
+        (Row([high_mirror, high_pairs, high_clamp, latch_n, low["native"]], True), Row([copies, high_p], False)),
+        (Row([sink, followers, high_native], True), Row([high_rail, steer_p], False)),
+        (Row([sense, bias_n], True), Row([low["rail"], cascodes], False)),
+        (Row([low["mirror"], low["small_n"]], True), Row(caps + resistors, False)),
     ]
 
 
