@@ -43,7 +43,7 @@ cpad out 0 50f
 
 * VC starts mid-window; the first two periods are left to settle
 .ic v(vc)=0.6
-.tran 2n 18u
+.tran 2n 32u
 .control
 set num_threads=1
 save v(up) v(vc) v(vdd)
@@ -59,14 +59,14 @@ foreach index 0 1 2
   wrdata core_supply_$index v(vc) v(up)
   let vhalf = 0.5*const.supply[$index]
   let t3 = -1
-  let t6 = -1
+  let t9 = -1
   meas tran t3 when v(up)=$&vhalf rise=3
-  meas tran t6 when v(up)=$&vhalf rise=6
-  if t3 < 0 or t6 < 0
-    echo "core_supply: UP edges 3 and 6 not found at VDD $&vnow"
+  meas tran t9 when v(up)=$&vhalf rise=9
+  if t3 < 0 or t9 < 0
+    echo "core_supply: UP edges 3 and 9 not found at VDD $&vnow"
     quit 1
   end
-  let const.rate[$index] = 3/(t6 - t3)
+  let const.rate[$index] = 6/(t9 - t3)
 end
 setplot const
 let f162_khz = rate[0]/1e3

@@ -765,15 +765,15 @@ def core_bands(d):
                           latch.mos("XUBP", 0.84))
 
     # NMOS
-    high_mirror = high.group(high.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2),
-                             high.mos("dummy XNR2 dummy", 2), high.mos("XD9", 1))
+    high_mirror = Group([(0.0, [high.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2),
+                                high.mos("dummy XNR2 dummy", 2), high.mos("XD9", 1)]),
+                         (None, [high.mos("XM2", 0.75), high.mos("XM4 XM4", 0.75), high.mos("XM2", 0.75)])])
     high_pairs = high.group(high.mos("XRA XRB", 2), high.mos("XNC1", 2), high.mos("XNC2", 2),
                             high.mos("XSA XSB", 2), high.mos("XND2 XNO2", 1))
     high_clamp = high.group(high.mos("XCD2", 1), high.mos("XCD1", 6.72), high.mos("XCF", 0.42),
                             high.mos("XGN", 0.42), high.mos("XON", 0.42))
     high_native = high.group(high.mos("XM6 XM8 XM8 XM6", 5))
-    sense = Group([(0.0, [high.mos("XM2", 0.75), high.mos("XM4 XM4", 0.75), high.mos("XM2", 0.75)]),
-                   (None, [low["long_pair"]])])
+    low_pair = Group([(0.0, [low["long_pair"]])])
     sink = steer.group(steer.mos("dummy XMNB XMNS XMNS XMNB dummy", 5), steer.mos("XMNBC", 2), steer.mos("XMNC", 2),
                        steer.mos("XMNN", 1), steer.mos("XMSPC XMSPD", 0.42), steer.mos("XMSNC XMSND", 0.42))
     followers = steer.group(steer.mos("dummy XMNTL XMFBN dummy", 1), steer.mos("XMNSB", 1),
@@ -784,18 +784,18 @@ def core_bands(d):
 
     caps = [high.mim("XCC"), bias.mim("XCNB"), bias.mim("XCPB"), steer.mim("XCFB"), steer.mim("XCDP"),
             steer.mim("XCDN"), low["caps"][2]]
-    resistors = [high.res("XRD", 8), high.res("XRR", 10), high.res("XRM", 10), steer.res("XRDP", 4),
-                 steer.res("XRDN", 4)] + low["res"]
+    resistors = [high.res("XRD", 8), steer.res("XRDP", 4), steer.res("XRDN", 4)] + low["res"]
     setpoint = high.group(high.mos("XM9", 2))
 
-    # MIMs only in the outermost rows, so no spine has to cross one
+    # MIMs only in the outermost rows, so no spine has to cross one; each threshold's main
+    # inverter, load and second stage share one channel to keep their wiring short
     return [
-        (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True),
-         Row([units, latch_p, setpoint, low["supply"]], False)),
-        (Row([high_mirror, high_pairs, high_clamp, latch_n, low["native"]], True), Row([copies, high_p], False)),
-        (Row([sink, followers, high_native], True), Row([high_rail, steer_p], False)),
-        (Row([sense, bias_n], True), Row([low["rail"], cascodes], False)),
-        (Row([low["mirror"], low["small_n"]], True), Row(caps + resistors, False)),
+        (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True), Row([units, latch_p, steer_p], False)),
+        (Row([sink, followers, latch_n], True), Row([copies, high_p], False)),
+        (Row([high_mirror, high_pairs, high_clamp, high_native], True),
+         Row([high_rail, high.res("XRM", 10), high.res("XRR", 10), setpoint], False)),
+        (Row([low_pair, low["native"], low["small_n"]], True), Row([low["rail"], low["supply"], cascodes], False)),
+        (Row([low["mirror"], bias_n], True), Row(caps + resistors, False)),
     ]
 
 
@@ -806,7 +806,7 @@ def main():
     subckts = read_subckts(cell_files())
     devices = flatten(subckts, "leytherm_core")
     ports = {p: n for p, n in zip(subckts["leytherm_core"]["ports"], subckts["leytherm_core"]["port_names"])}
-    canvas = build(devices, core_bands(devices), ports, "leytherm_core")
+    canvas = build(devices, core_bands(devices), ports, "leytherm_core", probes={"vgl": "VGL", "vgh": "VGH"})
     os.makedirs(os.path.dirname(args.out), exist_ok=True)
     canvas.layout.write(args.out)
 
