@@ -790,12 +790,12 @@ def core_bands(d):
     # MIMs only in the outermost rows, so no spine has to cross one; each threshold's main
     # inverter, load and second stage share one channel to keep their wiring short
     return [
-        (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True), Row([units, latch_p, steer_p], False)),
-        (Row([sink, followers, latch_n], True), Row([copies, high_p], False)),
+        (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True), Row([units], False)),
+        (Row([sink, followers, latch_n, latch_p], True), Row([copies, high_p], False)),
         (Row([high_mirror, high_pairs, high_clamp, high_native], True),
          Row([high_rail, high.res("XRM", 10), high.res("XRR", 10), setpoint], False)),
         (Row([low_pair, low["native"], low["small_n"]], True), Row([low["rail"], low["supply"], cascodes], False)),
-        (Row([low["mirror"], bias_n], True), Row(caps + resistors, False)),
+        (Row([low["mirror"], bias_n, steer_p], True), Row(caps + resistors, False)),
     ]
 
 
