@@ -1,7 +1,6 @@
 """Draws leytherm_core (comparator and charge steering) with klayout.db."""
 import argparse
 import os
-import re
 
 import klayout.db as db
 
@@ -11,7 +10,7 @@ LAYERS = dict(diff=(65, 20), tap=(65, 44), nwell=(64, 20), poly=(66, 20), licon=
               mcon=(67, 44), met1=(68, 20), via=(68, 44), met2=(69, 20), via2=(69, 44), met3=(70, 20),
               via3=(70, 44), met4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), npc=(95, 20),
               lvtn=(125, 44), hvi=(75, 20), lvid=(81, 60), polyres=(66, 13), urpm=(79, 20),
-              met1_label=(68, 5), met2_label=(69, 5), met3_label=(70, 5), boundary=(235, 4))
+              met1_label=(68, 5), met3_label=(70, 5))
 
 MODELS = {
     "sky130_fd_pr__nfet_01v8": ("n", []),
@@ -143,8 +142,8 @@ class Item:
 # transistors
 
 class Island(Item):
-    """One diffusion strip of fingers; fingers are (device, finger width) in order, 'dummy' tokens
-    repeat the neighbouring strip net on both sides."""
+    """One diffusion of fingers of width w, named by device in order (a device of n fingers appears
+    n times); a 'dummy' at either end repeats the end strip's net."""
 
     def __init__(self, devices, tokens, w):
         super().__init__()
@@ -178,24 +177,8 @@ class Island(Item):
 
     @staticmethod
     def orient(devices, tokens):
-        def ends(token, flip):
-            d, g, s = devices[token]["nodes"][:3]
-            return ((s, d) if flip else (d, s)), g
-
-        def solve(i, left):
-            if i == len(tokens):
-                return []
-            token = tokens[i]
-            if token == "dummy":
-                return None
-            for flip in (False, True):
-                (a, b), g = ends(token, flip)
-                if left is None or a == left:
-                    rest = solve(i + 1, b)
-                    if rest is not None:
-                        return [(a, b, g)] + rest
-            return None
-
+        """Strip nets and gate nets from the fingers' order, each finger turned to share its
+        left strip with the finger before; dummies repeat the end strip and gate."""
         lead = 0
         while tokens[lead] == "dummy":
             lead += 1
@@ -203,33 +186,22 @@ class Island(Item):
         while tokens[tail - 1] == "dummy":
             tail -= 1
         assert "dummy" not in tokens[lead:tail], tokens
-        core = tokens[lead:tail]
-        chain = None
-        for flip in (False, True):
-            (a, b), g = ends(core[0], flip)
-            rest = Island.orient_rest(devices, core[1:], b)
-            if rest is not None:
-                chain = [(a, b, g)] + rest
-                break
+        chain = Island.chain(devices, tokens[lead:tail], None)
         assert chain is not None, ("fingers do not chain", tokens)
         strips = [chain[0][0]] + [c[1] for c in chain]
         gates = [c[2] for c in chain]
-        for _ in range(lead):
-            strips.insert(0, strips[0])
-            gates.insert(0, gates[0])
-        for _ in range(len(tokens) - tail):
-            strips.append(strips[-1])
-            gates.append(gates[-1])
+        strips = [strips[0]] * lead + strips + [strips[-1]] * (len(tokens) - tail)
+        gates = [gates[0]] * lead + gates + [gates[-1]] * (len(tokens) - tail)
         return strips, gates
 
     @staticmethod
-    def orient_rest(devices, tokens, left):
+    def chain(devices, tokens, left):
         if not tokens:
             return []
         d, g, s = devices[tokens[0]]["nodes"][:3]
         for a, b in ((d, s), (s, d)):
-            if a == left:
-                rest = Island.orient_rest(devices, tokens[1:], b)
+            if left is None or a == left:
+                rest = Island.chain(devices, tokens[1:], b)
                 if rest is not None:
                     return [(a, b, g)] + rest
         return None
@@ -495,25 +467,22 @@ def assign_tracks(nets):
 
 
 def check_widths(devices, bands):
+    """Every transistor drawn at its full width over its fingers, every passive drawn once."""
     drawn = {}
-
-    def visit(item):
-        for island in getattr(item, "islands", [item]):
-            for token in getattr(island, "tokens", []):
-                if token != "dummy":
-                    drawn[token] = drawn.get(token, 0.0) + island.w
-
     for lower, upper in bands:
         for item in lower.items + upper.items:
-            visit(item)
-            for attr in ("device",):
-                if hasattr(item, attr):
-                    drawn[item.device] = -1
+            if isinstance(item, Group):
+                for island in item.islands:
+                    for token in island.tokens:
+                        if token != "dummy":
+                            drawn[token] = drawn.get(token, 0.0) + island.w
+            else:
+                drawn[item.device] = drawn.get(item.device, 0) - 1
     for path, dev in devices.items():
         if dev["model"] in MODELS:
             assert abs(drawn.get(path, 0.0) - dev["params"]["w"]) < 1e-6, (path, drawn.get(path), dev["params"]["w"])
         else:
-            assert drawn.get(path) == -1, (path, "not drawn")
+            assert drawn.get(path) == -1, (path, "drawn %s times" % -drawn.get(path, 0))
 
 
 def route_channel(nets, spine_x, shift):
@@ -716,7 +685,7 @@ class Parts:
 
 
 def low_items(k):
-    """threshold_low, from its draft netlist: redrawn when the final sizes arrive."""
+    """threshold_low's groups, kept apart so that a change of its sizes touches only this."""
     return dict(
         mirror=k.group(k.mos("dummy xbias xtail xtail xfsink dummy", 4), k.mos("xnstr", 1)),
         small_n=k.group(k.mos("xdgm xfm xfr", 2), k.mos("xdgn", 2), k.mos("xs2a xs2b", 2), k.mos("xgnd xgns", 1),
