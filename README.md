@@ -54,6 +54,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 | Command | What it does |
 |---|---|
 | `make rate` | Simulates the whole circuit at the typical corner and prints the rate (`freq_khz`) |
+| `make layout` | Draws the core (`layout/leytherm_core.py`, run with `$PYTHON_EXE`, which has the klayout module) into `build/layout/leytherm_core.gds` for `signoff run signoff/leytherm_core.toml` |
 | `make test` | Everything CI runs: prints `signoff/pending`, checks the generated trim resistor, runs the Python tests, then `signoff run signoff/leytherm.toml` |
 
 `.ci/run` installs the Python packages into a private virtual environment and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
