@@ -35,11 +35,14 @@ A series stack (two L = 20 halves of a unit) can share a strip with its neighbou
 
 ## Results
 
-| Check | Result |
+| Check | Result of `signoff run signoff/leytherm_core.toml -j 2` |
 |---|---|
-| DRC (KLayout deck and Magic full rules) | `PASS  drc          1 of 1 items passed` |
-| LVS (Magic and netgen) | `PASS  lvs          1 of 1 items passed` |
+| DRC (KLayout deck and Magic full rules) | `PASS  drc          1 of 1 items passed`, no violation |
+| LVS (Magic and netgen) | `PASS  lvs          1 of 1 items passed`, 166 devices and 9 ports match |
+| Extraction | `PASS  pex          1 of 1 items passed`, 3903 fF of wiring |
+| Row on the extracted layout | `PASS  spec         2 of 2 items passed`, 0.327% worst (ss_cold) |
 | Layout fault (replica drain contacts left out) | `PASS  faults       1 of 1 items passed`, caught by lvs |
+| Verdict | `SIGNOFF PASS leytherm_core` |
 | Area, leytherm_core.area_um2 | 37737 um2 |
 
 core_supply_sensitivity (core_supply.freq_change_pct, at most 0.5%), 27 C, rate over six periods after two settled:
