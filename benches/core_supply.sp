@@ -4,7 +4,6 @@ Drawn core rate over the supply, from a fixed bench bias current
 * from VDD. Their currents are ideal and do not move with the supply, so the rate change comes
 * from the comparator and the steering alone.
 vdd vdd 0 {vdd}
-vbench vbench 0 1.8
 vrefsrc vref 0 {vref}
 
 * bias diodes, as in the steering bench
