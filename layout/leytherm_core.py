@@ -271,11 +271,13 @@ class Island(Item):
 class Group(Item):
     """Islands of one polarity inside a guard ring tied to their bulk net, in sub-rows (offset, islands)
     from the channel side out. The stubs of an outer sub-row cross the inner ones, so its strips are
-    offset to fall between theirs."""
+    offset to fall between theirs. A tap bar across the ring follows each sub-row listed in bars,
+    which keeps a tall group within the latch-up distance of a tap."""
     SUB_GAP = 0.8
 
-    def __init__(self, rows, gap=1.0):
+    def __init__(self, rows, gap=1.0, bars=()):
         super().__init__()
+        self.bars = set(bars)
         rows = self.place(rows, gap)
         self.rows = rows
         self.islands = [i for _, row in rows for i in row]
@@ -289,7 +291,7 @@ class Group(Item):
         inner_w = max(offset + sum(i.width for i in row) + gap * (len(row) - 1) for offset, row in rows)
         inner_w += 2 * RING_GAP
         inner_h = sum(max(i.height for i in row) for _, row in rows) + self.SUB_GAP * (len(rows) - 1)
-        inner_h += 2 * RING_GAP
+        inner_h += 2 * RING_GAP + len(self.bars) * (RING + 2 * RING_GAP - self.SUB_GAP)
         self.inner = (RING, RING, RING + inner_w, RING + inner_h)
         self.width = inner_w + 2 * RING
         self.height = inner_h + 2 * RING
@@ -336,7 +338,27 @@ class Group(Item):
         inside_implant = "nsdm" if self.kind == "n" else "psdm"
         for a, b, cc, d in sides:
             c.box(ring_implant, a - 0.125, b - 0.125, cc + 0.125, d + 0.125)
-        c.box(inside_implant, x0 + 0.125, y0 + 0.125, x1 - 0.125, y1 - 0.125)
+        row_y = []
+        bar_y = []
+        y = y0 + RING_GAP
+        for k, (_, row) in enumerate(self.rows):
+            row_y.append(y)
+            y += max(i.height for i in row)
+            if k in self.bars:
+                bar_y.append(y + RING_GAP)
+                y += RING + 2 * RING_GAP
+            else:
+                y += self.SUB_GAP
+        for b in bar_y:
+            c.box("tap", x0, b, x1, b + RING)
+            c.box("li", x0, b, x1, b + RING)
+            c.box("met1", x0, b, x1, b + RING)
+            c.cuts("licon", x0, b, x1, b + RING, 0.17, 0.17, 0.2, 0.06)
+            c.cuts("mcon", x0, b, x1, b + RING, 0.17, 0.19, 0.2, 0.03)
+            c.box(ring_implant, x0, b - 0.125, x1, b + RING + 0.125)
+        edges = [y0] + [e for b in bar_y for e in (b, b + RING)] + [y1]
+        for a, b in zip(edges[::2], edges[1::2]):
+            c.box(inside_implant, x0 + 0.125, a + 0.125, x1 - 0.125, b - 0.125)
         if self.kind == "p":
             c.box("nwell", ox0 - 0.18, oy0 - 0.18, ox1 + 0.18, oy1 + 0.18)
         if self.thick:
@@ -344,8 +366,7 @@ class Group(Item):
         c.via1(RING / 2, RING / 2)
         self.pins.append(Pin(self.net, RING / 2, RING / 2 + 0.16))
         saved = c.trans
-        y = y0 + RING_GAP
-        for offset, row in self.rows:
+        for (offset, row), y in zip(self.rows, row_y):
             x = x0 + RING_GAP + offset
             for island in row:
                 c.trans = saved * db.DCplxTrans(1, 0, False, x, y)
@@ -354,7 +375,6 @@ class Group(Item):
                 for pin in island.pins:
                     self.pins.append(Pin(pin.net, x + pin.x, y + pin.y))
                 x += island.width + self.gap
-            y += max(i.height for i in row) + self.SUB_GAP
         c.trans = saved
 
 
@@ -709,20 +729,26 @@ def core_bands(d):
     steer = Parts(d, "xsteering.")
     low = low_items(Parts(d, "xschmitt.xlow."))
 
-    # PMOS mirrors on PBIAS and PBC, L = 20, in two stacks on VDD
+    # PMOS copies at PBIAS and PBC, L = 20. Each trio of sub-rows is symmetric about its centre:
+    # the outer two hold the halves of a pair crosswise and the middle one a unit split about VDD.
     units = Group([
-        (0.0, [steer.mos("dummy XMPBB XMPBA XMPNA XMPNB", 6)]),
-        (None, [steer.mos("XMPSA XMPSB dummy", 6), steer.mos("XMDSA XMDSB dummy", 1.2)]),
-        (None, [steer.mos("dummy XMFBB XMFBA XMDTA XMDTB", 1.2)]),
-        (None, [bias.mos("dummy XMLB XMLA XMPA XMPB dummy", 2)]),
-        (None, [bias.mos("dummy XMCA XMCB dummy", 3)]),
-    ])
+        (0.0, [steer.mos("dummy XMPSB XMPSA XMPBA XMPBB dummy", 3)]),
+        (None, [steer.mos("dummy XMPNB XMPNA XMPNA XMPNB dummy", 3)]),
+        (None, [steer.mos("dummy XMPBB XMPBA XMPSA XMPSB dummy", 3)]),
+        (None, [steer.mos("dummy XMDTB XMDTA XMFBA XMFBB dummy", 0.6)]),
+        (None, [steer.mos("dummy XMDSB XMDSA XMDSA XMDSB dummy", 0.6)]),
+        (None, [steer.mos("dummy XMFBB XMFBA XMDTA XMDTB dummy", 0.6)]),
+        (None, [bias.mos("dummy XMLB XMLA XMPA XMPB dummy", 1)]),
+        (None, [bias.mos("dummy XMHB XMHA XMHA XMHB dummy", 1)]),
+        (None, [bias.mos("dummy XMPB XMPA XMLA XMLB dummy", 1)]),
+    ], bars=[2])
     copies = Group([
         (0.0, [high.mos("XPDL XPR XPR XPDL", 20)]),
-        (None, [bias.mos("dummy XMHA XMHB dummy", 2)]),
+        (None, [bias.mos("dummy XMCA XMCB dummy", 3)]),
     ])
-    cascodes = steer.group(steer.mos("XMPBC XMPBC", 5), steer.mos("XMPNC XMPNC", 5), steer.mos("XMPSC XMPSC", 5),
-                           bias.mos("XMCC", 5), bias.mos("XMPC", 3), bias.mos("XMLC", 3), bias.mos("XMHC", 3))
+    cascodes = steer.group(steer.mos("XMPSC", 5), steer.mos("XMPBC XMPBC", 5), steer.mos("XMPSC", 5),
+                           steer.mos("XMPNC XMPNC", 5), bias.mos("XMCC", 5), bias.mos("XMPC", 3), bias.mos("XMLC", 3),
+                           bias.mos("XMHC", 3))
     steer_p = steer.group(steer.mos("XMFBC", 2), steer.mos("XMDPA XMDPB", 4), steer.mos("XMNMB XMNMA", 1),
                           steer.mos("XMNS2", 4))
     high_p = high.group(high.mos("XLA XLB", 2), high.mos("XMP XMP", 8), high.mos("dummy XGP XPD1 dummy", 1),
