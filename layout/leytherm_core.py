@@ -143,9 +143,10 @@ class Item:
 
 class Island(Item):
     """One diffusion of fingers of width w, named by device in order (a device of n fingers appears
-    n times); a 'dummy' at either end repeats the end strip's net."""
+    n times); a 'dummy' at either end repeats the end strip's net. first ("d" or "s"), if given, puts
+    that terminal of the first finger on the leftmost strip."""
 
-    def __init__(self, devices, tokens, w):
+    def __init__(self, devices, tokens, w, first=None):
         super().__init__()
         self.tokens = tokens
         self.w = w
@@ -158,7 +159,7 @@ class Island(Item):
         self.bulk = real[0]["nodes"][3]
         for dev in real:
             assert dev["nodes"][3] == self.bulk, (tokens, "bulk")
-        self.strips, self.gates = self.orient(devices, tokens)
+        self.strips, self.gates = self.orient(devices, tokens, first)
         names = []
         for g in self.gates:
             if g not in names:
@@ -176,7 +177,7 @@ class Island(Item):
         self.height = DIFF_Y + w + (0.67 if self.far or self.dummies else 0.13)
 
     @staticmethod
-    def orient(devices, tokens):
+    def orient(devices, tokens, first=None):
         """Strip nets and gate nets from the fingers' order, each finger turned to share its
         left strip with the finger before; dummies repeat the end strip and gate."""
         lead = 0
@@ -186,7 +187,8 @@ class Island(Item):
         while tokens[tail - 1] == "dummy":
             tail -= 1
         assert "dummy" not in tokens[lead:tail], tokens
-        chain = Island.chain(devices, tokens[lead:tail], None)
+        left = first and devices[tokens[lead]]["nodes"][0 if first == "d" else 2]
+        chain = Island.chain(devices, tokens[lead:tail], left)
         assert chain is not None, ("fingers do not chain", tokens)
         strips = [chain[0][0]] + [c[1] for c in chain]
         gates = [c[2] for c in chain]
@@ -310,7 +312,7 @@ class Group(Item):
                 island.draw(Canvas("scratch"))
                 pins += [(x + p.x, p.net) for p in island.pins]
                 x += island.width + gap
-            choices = [offset] if offset is not None else [0.25 * k for k in range(81)]
+            choices = [offset] if offset is not None else [0.25 * k for k in range(161)]
             for choice in choices:
                 if all(abs(px + choice - tx) >= 0.5 or net == tnet for px, net in pins for tx, tnet in taken):
                     break
@@ -685,9 +687,9 @@ class Parts:
         self.devices = devices
         self.prefix = prefix
 
-    def mos(self, spec, w):
+    def mos(self, spec, w, first=None):
         tokens = [t if t == "dummy" else self.prefix + t.lower() for t in spec.split()]
-        return Island(self.devices, tokens, w)
+        return Island(self.devices, tokens, w, first)
 
     def group(self, *islands, gap=1.0):
         return Group([(0.0, list(islands))], gap)
@@ -729,45 +731,64 @@ def core_bands(d):
     steer = Parts(d, "xsteering.")
     low = low_items(Parts(d, "xschmitt.xlow."))
 
-    # PMOS copies at PBIAS and PBC, L = 20. Each trio of sub-rows is symmetric about its centre:
-    # the outer two hold the halves of a pair crosswise and the middle one a unit split about VDD.
-    units = Group([
-        (0.0, [steer.mos("dummy XMPSB XMPSA XMPBA XMPBB dummy", 3)]),
-        (None, [steer.mos("dummy XMPNB XMPNA XMPNA XMPNB dummy", 3)]),
-        (None, [steer.mos("dummy XMPBB XMPBA XMPSA XMPSB dummy", 3)]),
-        (None, [steer.mos("dummy XMDTB XMDTA XMFBA XMFBB dummy", 0.6)]),
-        (None, [steer.mos("dummy XMDSB XMDSA XMDSA XMDSB dummy", 0.6)]),
-        (None, [steer.mos("dummy XMFBB XMFBA XMDTA XMDTB dummy", 0.6)]),
-        (None, [bias.mos("dummy XMLB XMLA XMPA XMPB dummy", 1)]),
-        (None, [bias.mos("dummy XMHB XMHA XMHA XMHB dummy", 1)]),
-        (None, [bias.mos("dummy XMPB XMPA XMLA XMLB dummy", 1)]),
-    ], bars=[2])
+    # PMOS copies at PBIAS and PBC, L = 20, with their cascodes at PCAS on the channel side. Each
+    # trio of sub-rows is symmetric about its centre: the outer two hold two stacks crosswise and
+    # the middle one a stack split about VDD. Every stack has its output at the centre, next to its
+    # cascode, and VDD and the dummies at the ends.
+    def pair(left, right, w, part=steer):
+        return [part.mos("dummy " + left, w, "s"), part.mos(right + " dummy", w, "d")]
+
+    def split(upper, lower, w, part=steer):
+        return [part.mos(" ".join(["dummy", upper, lower, lower, upper, "dummy"]), w, "s")]
+
+    cascodes = [steer.mos("XMFBC", 2, "d"), steer.mos("XMPNC XMPNC", 5, "s"), steer.mos("XMPSC XMPSC", 5, "s"),
+                steer.mos("XMPBC XMPBC", 5, "s")]
+    stacks = [
+        pair("XMPSA XMPSB", "XMPBB XMPBA", 3),
+        split("XMPNA", "XMPNB", 3),
+        pair("XMPBA XMPBB", "XMPSB XMPSA", 3),
+        pair("XMDTA XMDTB", "XMFBB XMFBA", 0.6),
+        split("XMDSA", "XMDSB", 0.6),
+        pair("XMFBA XMFBB", "XMDTB XMDTA", 0.6),
+    ]
+    copies = [
+        [bias.mos("dummy XMLB XMLA XMPA XMPB dummy", 1)],
+        [bias.mos("dummy XMHB XMHA XMHA XMHB dummy", 1)],
+        [bias.mos("dummy XMPB XMPA XMLA XMLB dummy", 1)],
+    ]
+    span = max(sum(i.width for i in row) + len(row) - 1 for row in stacks)
+    units = Group([((span - sum(i.width for i in cascodes) - len(cascodes) + 1) / 2, cascodes)]
+                  + [(None, row) for row in stacks + copies], bars=[3])
     copies = Group([
         (0.0, [high.mos("XPDL XPR XPR XPDL", 20)]),
-        (None, [bias.mos("dummy XMCA XMCB dummy", 3)]),
+        (None, [bias.mos("dummy XMCA XMCB dummy", 3), bias.mos("XMCC", 5), bias.mos("XMPC", 3), bias.mos("XMLC", 3),
+                bias.mos("XMHC", 3)]),
     ])
-    cascodes = steer.group(steer.mos("XMPSC", 5), steer.mos("XMPBC XMPBC", 5), steer.mos("XMPSC", 5),
-                           steer.mos("XMPNC XMPNC", 5), bias.mos("XMCC", 5), bias.mos("XMPC", 3), bias.mos("XMLC", 3),
-                           bias.mos("XMHC", 3))
-    steer_p = steer.group(steer.mos("XMFBC", 2), steer.mos("XMDPA XMDPB", 4), steer.mos("XMNMB XMNMA", 1),
+    steer_p = steer.group(steer.mos("XMDPA XMDPB", 4), steer.mos("XMNMB XMNMA", 1),
                           steer.mos("XMNS2", 4))
-    high_p = high.group(high.mos("XLA XLB", 2), high.mos("XMP XMP", 8), high.mos("dummy XGP XPD1 dummy", 1),
-                        high.mos("XCS", 1), high.mos("XOP", 0.84))
-    high_rail = high.group(high.mos("XM5 XM7 XM7 XM5", 16), high.mos("XM1A XM1B", 2),
-                           high.mos("XM3A XM3B XM3C XM3D", 2), high.mos("XM1C XM1D", 2), high.mos("XPA XPA2", 1),
-                           high.mos("XPB XPB2", 1))
+    high_p = high.group(high.mos("XLA XLB", 2), high.mos("XMP XMP", 8))
+
+    # The VH decision path (mo, so, go, ctop) is slow and current-starved, so its devices face
+    # one channel at matching x: main inverter over M2, second stage and clamp over the gain stage.
+    # M1 and M2 sit inside their ABBA patterns, so mo is one short cluster of strips.
+    high_rail = high.stack(
+        (58.0, [high.mos("XM3A XM3B", 2), high.mos("XM1A XM1B XM1C XM1D", 2), high.mos("XM3C XM3D", 2),
+                high.mos("XPB XPB2", 1), high.mos("XPA XPA2", 1)]),
+        (None, [high.mos("XM7 XM5 XM5 XM7", 16)]))
+    high_vdd = high.group(high.mos("XOP", 0.84), high.mos("XGP XPD1", 1), high.mos("XCS", 1))
     latch_p = latch.group(latch.mos("XQPA XQPB", 0.84), latch.mos("XBPA XBPB", 0.84), latch.mos("XUPP", 0.84),
                           latch.mos("XUBP", 0.84))
 
     # NMOS
-    high_mirror = Group([(0.0, [high.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2),
-                                high.mos("dummy XNR2 dummy", 2), high.mos("XD9", 1)]),
-                         (None, [high.mos("XM2", 0.75), high.mos("XM4 XM4", 0.75), high.mos("XM2", 0.75)])])
-    high_pairs = high.group(high.mos("XRA XRB", 2), high.mos("XNC1", 2), high.mos("XNC2", 2),
-                            high.mos("XSA XSB", 2), high.mos("XND2 XNO2", 1))
-    high_clamp = high.group(high.mos("XCD2", 1), high.mos("XCD1", 6.72), high.mos("XCF", 0.42),
-                            high.mos("XGN", 0.42), high.mos("XON", 0.42))
-    high_native = high.group(high.mos("XM6 XM8 XM8 XM6", 5))
+    high_mirror = high.stack((0.0, [high.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2)]),
+                             (None, [high.mos("dummy XNR2 dummy", 2), high.mos("XD9", 1)]))
+    high_sense = high.stack((0.0, [high.mos("XM4", 0.75, "s"), high.mos("XM2", 0.75, "d")]),
+                            (None, [high.mos("XM2", 0.75, "s"), high.mos("XM4", 0.75, "d")]))
+    high_pairs = high.group(high.mos("XSA XSB", 2), high.mos("XRA XRB", 2), high.mos("XNC1", 2), high.mos("XNC2", 2),
+                            high.mos("XND2 XNO2", 1))
+    high_clamp = high.group(high.mos("XCF", 0.42), high.mos("XGN", 0.42), high.mos("XON", 0.42), high.mos("XCD2", 1),
+                            high.mos("XCD1", 6.72))
+    high_native = high.group(high.mos("XM8 XM6 XM6 XM8", 5))
     low_pair = Group([(0.0, [low["long_pair"]])])
     sink = steer.group(steer.mos("dummy XMNB XMNS XMNS XMNB dummy", 5), steer.mos("XMNBC", 2), steer.mos("XMNC", 2),
                        steer.mos("XMNN", 1), steer.mos("XMSPC XMSPD", 0.42), steer.mos("XMSNC XMSND", 0.42))
@@ -779,17 +800,17 @@ def core_bands(d):
 
     caps = [high.mim("XCC"), bias.mim("XCNB"), bias.mim("XCPB"), steer.mim("XCFB"), steer.mim("XCDP"),
             steer.mim("XCDN"), low["caps"][2]]
-    resistors = [high.res("XRD", 8), steer.res("XRDP", 4), steer.res("XRDN", 4)] + low["res"]
+    resistors = [high.res("XRD", 8), high.res("XRR", 10), steer.res("XRDP", 4), steer.res("XRDN", 4)] + low["res"]
     setpoint = high.group(high.mos("XM9", 2))
 
     # MIMs only in the outermost rows, so no spine has to cross one; each threshold's main
     # inverter, load and second stage share one channel to keep their wiring short
     return [
         (Row([high.mim("XCG"), high.mim("XCP")] + low["caps"][:2], True), Row([units], False)),
-        (Row([sink, followers, latch_n, latch_p], True), Row([copies, high_p], False)),
-        (Row([high_mirror, high_pairs, high_clamp, high_native], True),
-         Row([high_rail, high.res("XRM", 10), high.res("XRR", 10), setpoint], False)),
-        (Row([low_pair, low["native"], low["small_n"]], True), Row([low["rail"], low["supply"], cascodes], False)),
+        (Row([sink, followers, latch_n, latch_p], True), Row([copies, high_p, setpoint], False)),
+        (Row([high_mirror, high_native, high_sense, high_pairs, high_clamp], True),
+         Row([high_rail, high.res("XRM", 10), high_vdd], False)),
+        (Row([low_pair, low["native"], low["small_n"]], True), Row([low["rail"], low["supply"]], False)),
         (Row([low["mirror"], bias_n, steer_p], True), Row(caps + resistors, False)),
     ]
 
