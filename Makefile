@@ -1,35 +1,52 @@
 # Leytherm build and test entry points
-PYTHON ?= python3
 CONFIG := signoff/leytherm.toml
+CORE_CONFIG := signoff/leytherm_core.toml
 
-.PHONY: rate test pytest generated signoff pending layout clean
+# Private Python environment for the scripts and tests; benches run python3 from PATH.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+.PHONY: rate test pytest generated layout signoff pending plots clean
 
 # whole circuit at the typical corner, prints the rate
-rate:
+rate: $(VENV)/ready
 	signoff sim $(CONFIG) osc --corner tt
 
 # everything CI runs
-test: pending generated pytest signoff
+test: pending generated pytest layout signoff
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy scipy pytest klayout
+	touch $@
 
 pending:
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
 # the committed trim resistor netlist must equal its generator's output
-generated:
+generated: $(VENV)/ready
 	$(PYTHON) cells/gen_trim_resistor.py
 	git diff --exit-code -- cells/trim_resistor.spice
 
-pytest:
+pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core; the GDS stays in build/
+layout: $(VENV)/ready
+	$(PYTHON) layout/leytherm_core.py --out build/layout/leytherm_core.gds
+
+signoff: $(VENV)/ready layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-# drawn core, for signoff/leytherm_core.toml
-PYTHON_EXE ?= python3
-layout:
-	$(PYTHON_EXE) layout/leytherm_core.py --out build/layout/leytherm_core.gds
+# datasheet plots from the last sign-off run's logs; needs matplotlib
+plots: $(VENV)/ready
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec
