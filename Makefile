@@ -9,18 +9,18 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 
-.PHONY: rate test pytest generated signoff pending plots clean
+.PHONY: rate test pytest generated layout signoff pending plots clean
 
 # whole circuit at the typical corner, prints the rate
 rate: $(VENV)/ready
 	signoff sim $(CONFIG) osc --corner tt
 
 # everything CI runs
-test: pending generated pytest signoff
+test: pending generated pytest layout signoff
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install --quiet numpy scipy pytest
+	$(PYTHON) -m pip install --quiet numpy scipy pytest klayout
 	touch $@
 
 pending:
@@ -35,7 +35,12 @@ generated: $(VENV)/ready
 pytest: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+# drawn core; the GDS stays in build/
+layout: $(VENV)/ready
+	$(PYTHON) layout/leytherm_core.py --out build/layout/leytherm_core.gds
+
+signoff: $(VENV)/ready layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
 # datasheet plots from the last sign-off run's logs; needs matplotlib
