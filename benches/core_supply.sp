@@ -23,15 +23,13 @@ rbot vl 0 470k
 
 xdut vdd 0 pbias pcas vc vl vh up upb leytherm_core
 
-* integrator: eight 250 fF units, as the integrator cell
-xc0 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc1 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc3 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc4 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc5 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc6 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-xc7 vc 0 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+* integrator: six 200 fF units, as the integrator cell
+xc0 vc 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xc1 vc 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xc2 vc 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xc3 vc 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xc4 vc 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+xc5 vc 0 sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * UP drives the output buffer as in the macro, into the pad buffer's 50 fF
 xbn1 mid up 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

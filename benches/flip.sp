@@ -1,4 +1,4 @@
-Leytherm flips over twelve periods: VC at each edge, dump levels and core ripple
+Leytherm flips over eight periods: VC at each edge, dump levels and core ripple
 .include cells/leytherm.spice
 .include cells/leytherm_core.spice
 .include cells/schmitt.spice
@@ -7,7 +7,7 @@ Leytherm flips over twelve periods: VC at each edge, dump levels and core ripple
 
 * VC starts mid-window; the first two periods are left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 2n 40u
+.tran 5n 30u
 .control
 set num_threads=1
 save v(xleytherm.up) v(vdd) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh) v(xleytherm.rtop) v(xleytherm.rbot)
@@ -19,12 +19,12 @@ let po_error = v(xleytherm.xcore.xsteering.po) - vc
 let no_error = v(xleytherm.xcore.xsteering.no) - vc
 let edge_l = vc - v(xleytherm.vl)
 let edge_h = vc - v(xleytherm.vh)
-let flips = 10
-let po_flip = vector(10)
-let no_flip = vector(10)
-let vc_l = vector(10)
-let vc_h = vector(10)
-foreach k 0 1 2 3 4 5 6 7 8 9
+let flips = 6
+let po_flip = vector(6)
+let no_flip = vector(6)
+let vc_l = vector(6)
+let vc_h = vector(6)
+foreach k 0 1 2 3 4 5
   let n = $k + 3
   meas tran tl when v(xleytherm.up)=$&vhalf rise=$&n
   meas tran th when v(xleytherm.up)=$&vhalf fall=$&n
@@ -44,7 +44,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9
   let vc_h[$k] = eh
 end
 meas tran t3 when v(xleytherm.up)=$&vhalf rise=3
-meas tran t13 when v(xleytherm.up)=$&vhalf rise=13
+meas tran t9 when v(xleytherm.up)=$&vhalf rise=9
 let po_flip_mv = 1e3*vecmax(abs(po_flip))
 let no_flip_mv = 1e3*vecmax(abs(no_flip))
 let vc_edge_l_mv = 1e3*mean(vc_l)
@@ -54,13 +54,13 @@ let vc_edge_h_spread_mv = 1e3*(vecmax(vc_h) - vecmin(vc_h))
 print po_flip_mv no_flip_mv
 print vc_edge_l_mv vc_edge_h_mv vc_edge_l_spread_mv vc_edge_h_spread_mv
 
-* core current ripple and the replica nodes over the same ten whole periods
+* core current ripple and the replica nodes over the same six whole periods
 let string = v(xleytherm.rtop) - v(xleytherm.rbot)
-meas tran string_max max string from=$&t3 to=$&t13
-meas tran string_min min string from=$&t3 to=$&t13
-meas tran string_avg avg string from=$&t3 to=$&t13
-meas tran vgl_pp pp v(xleytherm.xcore.vgl) from=$&t3 to=$&t13
-meas tran vgh_pp pp v(xleytherm.xcore.vgh) from=$&t3 to=$&t13
+meas tran string_max max string from=$&t3 to=$&t9
+meas tran string_min min string from=$&t3 to=$&t9
+meas tran string_avg avg string from=$&t3 to=$&t9
+meas tran vgl_pp pp v(xleytherm.xcore.vgl) from=$&t3 to=$&t9
+meas tran vgh_pp pp v(xleytherm.xcore.vgh) from=$&t3 to=$&t9
 let core_ripple_pct = 100*(string_max - string_min)/string_avg
 let vgl_pp_mv = 1e3*vgl_pp
 let vgh_pp_mv = 1e3*vgh_pp

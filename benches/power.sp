@@ -7,7 +7,7 @@ Leytherm power from VDD and VREF over whole periods
 
 * VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 2n 22u
+.tran 5n 20u
 .control
 set num_threads=1
 save v(out) v(vdd) v(vrefs) vdd#branch vrefsrc#branch

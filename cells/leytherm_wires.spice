@@ -1,6 +1,7 @@
 * Estimated wire loads of the top level, by flattened net name. The bench names the
 * top instance xleytherm. Figures are routing estimates (about 0.1 fF/um on met2 to met3)
-* until leytherm_core is drawn and extracted.
+* for the top-level routes between the blocks; the wiring inside leytherm_core comes from
+* its extracted layout.
 
 * bias and trim resistor, routed across the macro
 cw_pbias xleytherm.pbias 0 40f
@@ -17,7 +18,3 @@ cw_vh xleytherm.vh 0 15f
 * phase to steering and buffer
 cw_up xleytherm.up 0 8f
 cw_upb xleytherm.upb 0 8f
-
-* replica nodes inside the core
-cw_vgl xleytherm.xcore.vgl 0 2f
-cw_vgh xleytherm.xcore.vgh 0 2f

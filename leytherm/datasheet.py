@@ -13,14 +13,22 @@ WINDOW_CYCLES = 160000
 
 TRIM_TEMP_C = 27.0
 
-# Typical comparator at each temperature, from the comparator bench at tt on the schematic:
-# the sum of both thresholds' lags (lag_l_ns + lag_h_ns) and the charge that both draw
-# from VC over a half period (charge_l_fc + charge_h_fc).
-TYPICAL_LAG_NS = {-40.0: 119.328, 27.0: 110.744, 125.0: 115.986}
+# Typical comparator at each temperature. The sum of both thresholds' lags is the macro's own
+# (lag_sum_ns of the osc bench at tt on the extracted core, 1.2 pF integrator), because the
+# core's wiring more than doubles the lag that the schematic gives. The charge that both
+# thresholds draw from VC over a half period (charge_l_fc + charge_h_fc) is from the
+# comparator bench at tt on the schematic.
+TYPICAL_LAG_NS = {-40.0: 202.91, 27.0: 195.84, 125.0: 203.51}
 TYPICAL_CHARGE_FC = {-40.0: 134.328, 27.0: 139.076, 125.0: 147.170}
 
-# Core amplifier input-referred offset sigma and the input device that trim_error offsets
-CORE_OFFSET_SIGMA_V = 0.0
+# Integrator (cells/integrator.spice: six 200 fF MIM units) and the window VH - VL
+CAPACITANCE_F = 1.2e-12
+SWING_V = 0.4
+
+# Core amplifier input-referred offset sigma and the input device that trim_error offsets:
+# thirty mismatch seeds of the core's operating point at tt, 27 C, code 64 gave 274.5 uV
+# (design notes, PTAT core, offset and matching)
+CORE_OFFSET_SIGMA_V = 2.745e-4
 CORE_OFFSET_DEVICE = "XMAN"
 
 
@@ -33,4 +41,5 @@ def typical_charge():
 
 
 def design(path=TRIM_RESISTOR, lag=None, charge=None):
-    return Design(trim=read_trim_resistor(path), lag=lag or typical_lag(), charge=charge or typical_charge())
+    return Design(trim=read_trim_resistor(path), lag=lag or typical_lag(), charge=charge or typical_charge(),
+                  capacitance_f=CAPACITANCE_F, swing_v=SWING_V)

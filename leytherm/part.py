@@ -3,8 +3,21 @@
 from . import spice
 
 NOMINAL = 64
-INTEGRATOR_UNITS = 8
-TRAN = "tran 2n 22u"
+# unit MIMs of cells/integrator.spice, each scaled by Part.rate
+INTEGRATOR_UNITS = 6
+# 5 ns steps: against 2 ns the rate moves 0.2% (osc at tt on the extracted core), at under
+# half the run time. The run lasts about 6.5 periods of 85% of the PTAT rate at the
+# temperature, and twice that if OUT gave too few edges (a code far from the nominal).
+STEP = "5n"
+NOMINAL_RATE_HZ = 500e3
+RATE_MARGIN = 0.85
+SETTLE_S = 1e-6
+
+
+def run_time(temp_c, longer=1):
+    """Transient length in seconds that holds six rising edges of OUT at temp_c."""
+    expected = RATE_MARGIN * NOMINAL_RATE_HZ * (temp_c + 273.15) / 300.15
+    return longer * (SETTLE_S + 6.5 / expected)
 
 # Periods 2 to 6 after the operating point, so the loops have settled
 RATE = """let vfull = v(vdd)[length(v(vdd))-1]
@@ -56,11 +69,13 @@ class Part:
         commands += [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(code))]
         commands += [f"alter c.xleytherm.xint.xc{unit}.c1 = {value * scale:.6e}"
                      for unit, value in enumerate(self.capacitance)]
-        commands += [TRAN, RATE]
-        rate = self.session.figures("\n".join(commands), ["rate_hz"])["rate_hz"]
-        if rate <= 0:
-            raise RuntimeError(f"OUT gave fewer than six edges in 22 us at {temp_c} C, code {code}, integrator x{scale}")
-        return rate
+        for longer in (1, 2):
+            tran = f"tran {STEP} {run_time(temp_c, longer) * 1e6:.2f}u"
+            rate = self.session.figures("\n".join(commands + [tran, RATE]), ["rate_hz"])["rate_hz"]
+            if rate > 0:
+                return rate
+        raise RuntimeError(f"OUT gave fewer than six edges in {run_time(temp_c, 2) * 1e6:.1f} us at {temp_c} C, "
+                           f"code {code}, integrator x{scale}")
 
     def close(self):
         self.session.close()
