@@ -10,6 +10,7 @@ coefficient restored from the card; the unrestored error is printed beside it.
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -61,6 +62,30 @@ def reading_error(rate_hz, temp_c, code, design):
     return reading - temp_c
 
 
+def trim_and_read(case, case_text, header, workdir, temp_c, res_corner, design, target):
+    """Trim one die at 27 C on one count at the nominal code, then read it at temp_c."""
+    paths = {}
+    for temp in sorted({datasheet.TRIM_TEMP_C, temp_c}):
+        paths[temp] = workdir / f"cells_{case}_{temp:+.0f}.spice"
+        paths[temp].write_text(restore_xhigh(case_text, temp, res_corner))
+
+    with Part(header, paths[datasheet.TRIM_TEMP_C], workdir, f"trim_{case}") as part:
+        built = part.rate(datasheet.TRIM_TEMP_C, NOMINAL)
+        code = trim_code(count(built), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ,
+                         datasheet.TRIM_TEMP_C, NOMINAL, design=design)
+        trimmed = part.rate(datasheet.TRIM_TEMP_C, code)
+    read_rate = trimmed
+    if temp_c != datasheet.TRIM_TEMP_C:
+        with Part(header, paths[temp_c], workdir, f"read_{case}") as part:
+            read_rate = part.rate(temp_c, code)
+
+    errors = {case: reading_error(read_rate, temp_c, code, design)}
+    for name, steps in (("plus_half", RESIDUE_STEPS), ("minus_half", -RESIDUE_STEPS)):
+        rate = residue_rate(read_rate, trimmed, target, steps, design, temp_c)
+        errors[f"{case}_{name}"] = reading_error(rate, temp_c, code, design)
+    return code, residue_steps(trimmed, target), errors
+
+
 def main():
     header, netlist, workdir = spice.signoff_environment()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
@@ -70,40 +95,26 @@ def main():
     target = design_rate(datasheet.TRIM_TEMP_C, design)
     text = netlist.read_text()
 
+    # the three offset cases are separate dies, so they run side by side, one ngspice each
     offsets = {"nominal": 0.0, "offset_plus": 3 * OFFSET_SIGMA_V, "offset_minus": -3 * OFFSET_SIGMA_V}
+    with ThreadPoolExecutor(max_workers=len(offsets)) as pool:
+        jobs = {}
+        for case, volts in offsets.items():
+            case_text = text if volts == 0 else spice.inject_offset(text, OFFSET_SUBCKT, OFFSET_DEVICE, volts)
+            jobs[case] = pool.submit(trim_and_read, case, case_text, header, workdir, temp_c, res_corner,
+                                     design, target)
+        results = {case: job.result() for case, job in jobs.items()}
+
     errors = {}
-    nominal_code = None
-    for case, volts in offsets.items():
-        case_text = text if volts == 0 else spice.inject_offset(text, OFFSET_SUBCKT, OFFSET_DEVICE, volts)
-        paths = {}
-        for temp in sorted({datasheet.TRIM_TEMP_C, temp_c}):
-            paths[temp] = workdir / f"cells_{case}_{temp:+.0f}.spice"
-            paths[temp].write_text(restore_xhigh(case_text, temp, res_corner))
-
-        # trim at 27 C on one count at the nominal code, then the trimmed rate there
-        with Part(header, paths[datasheet.TRIM_TEMP_C], workdir, f"trim_{case}") as part:
-            built = part.rate(datasheet.TRIM_TEMP_C, NOMINAL)
-            code = trim_code(count(built), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ,
-                             datasheet.TRIM_TEMP_C, NOMINAL, design=design)
-            trimmed = part.rate(datasheet.TRIM_TEMP_C, code)
-            read_rate = trimmed if temp_c == datasheet.TRIM_TEMP_C else None
-        if read_rate is None:
-            with Part(header, paths[temp_c], workdir, f"read_{case}") as part:
-                read_rate = part.rate(temp_c, code)
-        if case == "nominal":
-            nominal_code = code
+    for case, (code, residue, case_errors) in results.items():
         print(f"code_{case} = {code}")
-        print(f"residue_{case}_steps = {residue_steps(trimmed, target):.3f}")
-
-        errors[case] = reading_error(read_rate, temp_c, code, design)
-        for name, steps in (("plus_half", RESIDUE_STEPS), ("minus_half", -RESIDUE_STEPS)):
-            rate = residue_rate(read_rate, trimmed, target, steps, design, temp_c)
-            errors[f"{case}_{name}"] = reading_error(rate, temp_c, code, design)
-
+        print(f"residue_{case}_steps = {residue:.3f}")
+        errors.update(case_errors)
     for name, error in errors.items():
         print(f"error_{name}_c = {error:.4f}")
 
     # the same read on the netlist as ngspice has it, at the nominal case's code
+    nominal_code = results["nominal"][0]
     with Part(header, netlist, workdir, "unrestored") as plain:
         print(f"error_unrestored_c = {reading_error(plain.rate(temp_c, nominal_code), temp_c, nominal_code, design):.4f}")
 

@@ -1,5 +1,8 @@
 """The whole circuit in one ngspice session, for benches that trim, read and sweep codes."""
 
+import re
+from pathlib import Path
+
 from . import spice
 
 NOMINAL = 64
@@ -36,13 +39,18 @@ print rate_hz"""
 
 def whole_circuit(header, netlist):
     """Bench deck of the macro from signoff's corner header and cell netlist, as the osc bench builds it."""
+    # signoff's netlist holds leytherm_core itself when the bench lists the drawn core (its
+    # extracted layout); otherwise the core is built from its schematic cells
+    core = [] if re.search(r"^\.subckt\s+leytherm_core\b", Path(netlist).read_text(), re.I | re.M) else [
+        ".include cells/leytherm_core.spice",
+        ".include cells/schmitt.spice",
+    ]
     deck = "\n".join([
         "Leytherm whole circuit",
         f".include {header}",
         f".include {netlist}",
         ".include cells/leytherm.spice",
-        ".include cells/leytherm_core.spice",
-        ".include cells/schmitt.spice",
+        *core,
         f".param code={NOMINAL} vstart=1 tramp=1n",
         ".ic v(xleytherm.vc)=0.6",
         ".include benches/harness.spice",

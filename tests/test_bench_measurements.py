@@ -333,13 +333,22 @@ def test_read_figures_repeat_and_case():
 
 # whole-circuit deck
 
-def test_whole_circuit_deck():
-    deck = whole_circuit("/corner/header.spice", "/corner/cells.spice")
+def test_whole_circuit_deck(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ptat_core VDD VSS PBIAS PCAS RTOP RSENSE RBOT\n.ends\n")
+    deck = whole_circuit("/corner/header.spice", str(cells))
     lines = deck.splitlines()
     harness = spice.inline_includes((ROOT / "benches" / "harness.spice").read_text())
     assert lines[0] == "Leytherm whole circuit"
     assert ".include /corner/header.spice" in lines
-    assert ".include /corner/cells.spice" in lines
+    assert f".include {cells}" in lines
+
+    # schematic core only when the netlist has no drawn one
+    assert re.search(r"^\.subckt leytherm_core\b", deck, re.MULTILINE | re.IGNORECASE)
+    cells.write_text(".subckt leytherm_core VDD VSS PBIAS PCAS VC VL VH UP UPB\n.ends\n")
+    drawn = whole_circuit("/corner/header.spice", str(cells))
+    assert not re.search(r"^\.subckt leytherm_core\b", drawn, re.MULTILINE | re.IGNORECASE)
+    assert not re.search(r"^\.subckt schmitt\b", drawn, re.MULTILINE | re.IGNORECASE)
     assert ".param code=64 vstart=1 tramp=1n" in lines
     assert ".ic v(xleytherm.vc)=0.6" in lines
     assert lines[-1] == ".end"
