@@ -14,11 +14,11 @@ WINDOW_CYCLES = 160000
 TRIM_TEMP_C = 27.0
 
 # Typical comparator at each temperature. The sum of both thresholds' lags is the macro's own
-# (lag_sum_ns of the osc bench at tt on the extracted core, 1.2 pF integrator), because the
-# core's wiring more than doubles the lag that the schematic gives. The charge that both
-# thresholds draw from VC over a half period (charge_l_fc + charge_h_fc) is from the
-# comparator bench at tt on the schematic.
-TYPICAL_LAG_NS = {-40.0: 202.91, 27.0: 195.84, 125.0: 203.51}
+# (lag_sum_ns of the macro_lag bench at tt: the extracted core with res_xhigh_po's temperature
+# coefficient restored, 1.2 pF integrator), because the core's wiring nearly doubles the lag
+# that the schematic gives. The charge that both thresholds draw from VC over a half period
+# (charge_l_fc + charge_h_fc) is from the comparator bench at tt on the schematic.
+TYPICAL_LAG_NS = {-40.0: 211.54, 27.0: 193.87, 125.0: 184.97}
 TYPICAL_CHARGE_FC = {-40.0: 134.328, 27.0: 139.076, 125.0: 147.170}
 
 # Integrator (cells/integrator.spice: six 200 fF MIM units) and the window VH - VL

@@ -37,6 +37,25 @@ end
 print rate_hz"""
 
 
+# Comparator lags in the macro over periods 4 and 5: from VC crossing its tap to the UP edge
+# that answers it (UP rises on the VL decision and falls on the VH one)
+LAGS = """let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
+let lags_l = vector(2)
+let lags_h = vector(2)
+foreach k 0 1
+  let n = $k + 4
+  meas tran tcl when v(xleytherm.vc)=v(xleytherm.vl) fall=$&n
+  meas tran tul when v(xleytherm.up)=$&vhalf rise=1 td=$&tcl
+  meas tran tch when v(xleytherm.vc)=v(xleytherm.vh) rise=$&n
+  meas tran tuh when v(xleytherm.up)=$&vhalf fall=1 td=$&tch
+  let lags_l[$k] = tul - tcl
+  let lags_h[$k] = tuh - tch
+end
+let lag_l_ns = 1e9*mean(lags_l)
+let lag_h_ns = 1e9*mean(lags_h)
+print lag_l_ns lag_h_ns"""
+
+
 def whole_circuit(header, netlist):
     """Bench deck of the macro from signoff's corner header and cell netlist, as the osc bench builds it."""
     # signoff's netlist holds leytherm_core itself when the bench lists the drawn core (its
@@ -84,6 +103,18 @@ class Part:
                 return rate
         raise RuntimeError(f"OUT gave fewer than six edges in {run_time(temp_c, 2) * 1e6:.1f} us at {temp_c} C, "
                            f"code {code}, integrator x{scale}")
+
+    def lags(self, temp_c, code):
+        """Rate and both comparator lags (ns) at temp_c and code, from one transient."""
+        self.session.command("save v(out) v(vdd) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh) v(xleytherm.up)")
+        try:
+            rate = self.rate(temp_c, code)
+            figures = self.session.figures(LAGS, ["lag_l_ns", "lag_h_ns"])
+        finally:
+            self.session.command("save v(out) v(vdd)")
+        if not all(0 < figures[name] < 1e3 for name in figures):
+            raise RuntimeError(f"comparator lags out of range at {temp_c} C: {figures}")
+        return rate, figures["lag_l_ns"], figures["lag_h_ns"]
 
     def close(self):
         self.session.close()

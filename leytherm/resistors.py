@@ -10,6 +10,7 @@ from scipy import sparse
 from scipy.sparse.linalg import spsolve
 
 XHIGH_MODEL = "sky130_fd_pr__res_xhigh_po"
+XHIGH_VARIANT = re.compile(r"sky130_fd_pr__res_xhigh_po_\dp\d+$")
 GENERIC_MODEL = "sky130_fd_pr__res_generic_po"
 CODES = 128
 
@@ -499,10 +500,16 @@ def restore_xhigh(netlist_text, temp_c, corner="nom"):
         if line.text[0] not in "xX":
             raise ValueError(f"line {line_number}: {XHIGH_MODEL} is named outside an instance")
         instance, nodes, model, params = _split_instance(line.text, line_number)
-        if model.lower() != XHIGH_MODEL:
+        if model.lower() == XHIGH_MODEL:
+            length = _resistor(instance, nodes, model.lower(), params, line_number).length
+        elif XHIGH_VARIANT.match(model.lower()):
+            # fixed-width wrapper of the same model, as the layout extraction names it
+            if "l" not in params or len(nodes) != 3:
+                raise ValueError(f"line {line_number}: {instance} must give l and three nodes")
+            length = _plain_number(params["l"], "l", line_number)
+        else:
             raise ValueError(f"line {line_number}: {XHIGH_MODEL} is not the model of {instance}")
-        resistor = _resistor(instance, nodes, model.lower(), params, line_number)
-        length = (resistor.length - 0.0592) * factor + 0.0592
+        length = (length - 0.0592) * factor + 0.0592
         fields = [instance, *nodes, model]
         for key, value in params.items():
             fields.append(f"{key}={length:.9g}" if key == "l" else f"{key}={value}")

@@ -104,6 +104,17 @@ def test_restore_continuation_line():
     assert lines[1] == "X2 c d sky130_fd_pr__res_generic_po w=1 l=4"
 
 
+def test_restore_extracted_variant():
+    # the layout extraction names a 0.35 um xhigh resistor by its fixed-width wrapper
+    restored = restore_xhigh("X13 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=10\n", 125, "high")
+    assert restored.startswith("X13 a b VSS sky130_fd_pr__res_xhigh_po_0p35 l=")
+    assert float(restored.split("l=")[1]) == pytest.approx(9.9408 * 0.765 + 0.0592, rel=1e-7)
+    with pytest.raises(ValueError):
+        restore_xhigh("X13 a b sky130_fd_pr__res_xhigh_po_0p35 l=10\n", 125)
+    with pytest.raises(ValueError):
+        restore_xhigh("X13 a b VSS sky130_fd_pr__res_xhigh_po_0p35\n", 125)
+
+
 @pytest.mark.parametrize("text", [
     "X1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41 l={lx}",
     "X1 a b 0 sky130_fd_pr__res_xhigh_po w=1.41",
