@@ -1,4 +1,4 @@
-"""Comparator deviations from the typical curves that the conversion carries, after the comparator deck."""
+"""Comparator deviations from the schematic comparator's typical curves, after the comparator deck."""
 
 import os
 import sys
@@ -25,9 +25,9 @@ def main():
     charge_27 = (figures["charge_l_27_fc"] + figures["charge_h_27_fc"]) * 1e-15
     period = 1.0 / design_rate(temp_c, design)
 
-    share = lag_share_deviation(lag, lag_27, temp_c, period, design.lag)
+    share = lag_share_deviation(lag, lag_27, temp_c, period, datasheet.comparator_lag())
     print(f"lag_share_dev_pct = {100 * share:.4f}")
-    print(f"charge_dev_fc = {1e15 * charge_deviation(charge, charge_27, temp_c, design.charge):.4f}")
+    print(f"charge_dev_fc = {1e15 * charge_deviation(charge, charge_27, temp_c, datasheet.comparator_charge()):.4f}")
     drift = window_drift(figures["cross_l_mv"], figures["cross_h_mv"], figures["cross_l_27_mv"], figures["cross_h_27_mv"])
     print(f"window_drift_mv = {drift:.4f}")
 

@@ -154,6 +154,20 @@ def rate(temp_c, code, design, corner="nom", process="tt"):
     return 1.0 / (charge_time(temp_c, resistance, design) + design.lag_time(temp_c))
 
 
+def implied_charge(rate_hz, lag_s, temp_c, design, code=NOMINAL_CODE):
+    """Charge beyond C times the swing, in coulombs a half period, that a part built exactly
+    to the netlist must draw from VC to run at rate_hz with a lag sum of lag_s."""
+    rate_hz = check_number(rate_hz, "rate")
+    lag_s = check_number(lag_s, "lag")
+    if rate_hz <= 0 or lag_s < 0:
+        raise ValueError("the rate must be positive and the lag not negative")
+    ramps = 1.0 / rate_hz - 2 * lag_s
+    if ramps <= 0:
+        raise ValueError("the lag takes the whole period")
+    current = core_current(temp_c, code_resistance(design.trim, check_code(code), temp_c))
+    return current * ramps / 2 - design.capacitance_f * design.swing_v
+
+
 def design_rate(temp_c, design):
     """Nominal design rate, the typical part at the nominal code, which the trim aims for."""
     return rate(temp_c, NOMINAL_CODE, design)

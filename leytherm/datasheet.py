@@ -13,13 +13,18 @@ WINDOW_CYCLES = 160000
 
 TRIM_TEMP_C = 27.0
 
-# Typical comparator at each temperature. The sum of both thresholds' lags is the macro's own
-# (lag_sum_ns of the macro_lag bench at tt: the extracted core with res_xhigh_po's temperature
-# coefficient restored, 1.2 pF integrator), because the core's wiring nearly doubles the lag
-# that the schematic gives. The charge that both thresholds draw from VC over a half period
-# (charge_l_fc + charge_h_fc) is from the comparator bench at tt on the schematic.
-TYPICAL_LAG_NS = {-40.0: 211.54, 27.0: 193.87, 125.0: 184.97}
-TYPICAL_CHARGE_FC = {-40.0: 134.328, 27.0: 139.076, 125.0: 147.170}
+# Typical comparator at each temperature, as the conversion carries it: the sum of both
+# thresholds' lags and the charge beyond C times the swing that the macro draws from VC a half
+# period. Both are the macro's own (lag_sum_ns and implied_charge_fc of the macro_lag bench at
+# tt: the extracted core with res_xhigh_po's temperature coefficient restored, 1.2 pF
+# integrator), because the core's wiring nearly doubles the schematic's lag and adds to VC.
+TYPICAL_LAG_NS = {-40.0: 211.541, 27.0: 193.874, 125.0: 184.971}
+TYPICAL_CHARGE_FC = {-40.0: 161.169, 27.0: 160.952, 125.0: 159.638}
+
+# The schematic comparator's own typical curves (comparator bench at tt: lag_l_ns + lag_h_ns
+# and charge_l_fc + charge_h_fc), against which the comparator rows judge each corner's change
+COMPARATOR_LAG_NS = {-40.0: 119.328, 27.0: 110.744, 125.0: 115.986}
+COMPARATOR_CHARGE_FC = {-40.0: 134.328, 27.0: 139.076, 125.0: 147.170}
 
 # Integrator (cells/integrator.spice: six 200 fF MIM units) and the window VH - VL
 CAPACITANCE_F = 1.2e-12
@@ -32,12 +37,20 @@ CORE_OFFSET_SIGMA_V = 2.745e-4
 CORE_OFFSET_DEVICE = "XMAN"
 
 
-def typical_lag():
-    return TemperatureCurve({temp: value * 1e-9 for temp, value in TYPICAL_LAG_NS.items()}, "lag")
+def typical_lag(points=None):
+    return TemperatureCurve({temp: value * 1e-9 for temp, value in (points or TYPICAL_LAG_NS).items()}, "lag")
 
 
-def typical_charge():
-    return TemperatureCurve({temp: value * 1e-15 for temp, value in TYPICAL_CHARGE_FC.items()}, "charge")
+def typical_charge(points=None):
+    return TemperatureCurve({temp: value * 1e-15 for temp, value in (points or TYPICAL_CHARGE_FC).items()}, "charge")
+
+
+def comparator_lag():
+    return typical_lag(COMPARATOR_LAG_NS)
+
+
+def comparator_charge():
+    return typical_charge(COMPARATOR_CHARGE_FC)
 
 
 def design(path=TRIM_RESISTOR, lag=None, charge=None):

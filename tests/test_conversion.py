@@ -9,6 +9,7 @@ from leytherm.conversion import (
     charge_time,
     count_rate,
     design_rate,
+    implied_charge,
     rate,
     temperature_from_count,
 )
@@ -28,6 +29,21 @@ WINDOW = 160000  # 20 ms
 # Generic poly from 27 to 125 C: R x (1 + 8.916e-4 x 98 + 8.443e-7 x 98^2) = 1.0954855,
 # T x 398.15 / 300.15 = 1.3265034, so the charge time falls to 1 / 1.2108818
 GENERIC_RATE_RATIO_125 = 1.2108818
+
+
+def test_implied_charge_known_answer():
+    # 0.802755 uA over the 1.993136 us of a 2 pF x 0.4 V part: no charge beyond C x swing
+    flat = flat_design(SYNTHETIC, lag_s=0.0)
+    assert implied_charge(501722, 0.0, 27, flat) == pytest.approx(0.0, abs=2e-19)
+    # a tenth slower with no lag is 80 fC, and the same period with a 6 ns lag sum is less
+    assert implied_charge(501722 / 1.1, 0.0, 27, flat) == pytest.approx(80e-15, rel=1e-5)
+    assert implied_charge(501722 / 1.1, 6e-9, 27, flat) == pytest.approx(80e-15 - 0.802755e-6 * 6e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("rate_hz, lag_s", [(0.0, 0.0), (-5e5, 0.0), (5e5, -1e-9), (5e5, 1e-6), (None, 0.0), ("5e5", 0.0)])
+def test_implied_charge_refuses(rate_hz, lag_s):
+    with pytest.raises(ValueError):
+        implied_charge(rate_hz, lag_s, 27, flat_design(SYNTHETIC, lag_s=0.0))
 
 
 def test_design_rate_known_answer():

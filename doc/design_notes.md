@@ -1,6 +1,8 @@
 # Design notes
 
-Failures met while building the first transistor-level cut, each with its cause and the fix or the state it was left in.
+Failures met while building Leytherm, each with its cause and the fix or the state it was left in. The first part covers the first transistor-level cut. The second covers the new comparator, the Kelvin-tap core and the drawn core, whose block notes hold the full figures: doc/notes_threshold_low.md, doc/notes_threshold_high.md, doc/notes_core.md and doc/notes_layout.md.
+
+# First cut
 
 ## Whole-circuit operating point does not converge
 
@@ -92,3 +94,37 @@ The 128 operating points of core, resistor and steering each need gmin stepping,
 ## Start-up bench vectors
 
 The startup deck measured its reference run with vectors that lived in the first run's plot, so every run ended with "no such variable". The first run's results are now kept in the constants plot before the second run.
+
+# Second cut: new comparator, Kelvin-tap core, drawn core
+
+## Comparator thresholds
+
+The comparator study's arrangement R (VL) and D (VH) were rebuilt on their own block benches, each with the PMOS half on a regulated local rail. Three attempts on VL and seven on VH are recorded in the block notes. The recurring failures were rail loops that rang after each crossing (a pass gate as the dominant pole, 15 to 46 degrees of margin), a slow setpoint loop kicked by every crossing into the next one, a setpoint current from a short mirror whose drains followed VDD (30 mV of rail over the supply), and device margins lost at one temperature end when a width was changed for the other. The rail node is now the dominant pole in both cells, the setpoint is a copy of the sensing stack on the tap, and both thresholds meet every comparator row on the schematic at the nine points.
+
+## Comparator bench speed
+
+The first comparator bench found the DC crossing with DC sweeps of VC, which took minutes a point and, with a triangle source, handed the sweep variable to the B-sources' time. The crossings now come from slow ramps (comparator_offset, about 3 s a run), ten times faster, and the triangle is enabled for the transient only.
+
+## Probes on the phase net
+
+The flip and startup benches first probed v(up), a node that does not exist at the bench level, and every measure on it failed. They now probe the macro's net, v(xleytherm.up).
+
+## Rate with the new comparator
+
+With the new comparator the schematic macro ran at 384 kHz at tt on the 2 pF integrator, and the extracted core at 353 kHz. The comparator draws about 139 fC from VC a half period (comparator bench at tt) and, once drawn, lags about 195 ns in sum, so about 40% of the period is not the integration. osc at tt on the extracted core with five and four 250 fF units gave 485.9 and 552.0 kHz, and the integrator is now six 200 fF units (1.2 pF): 497.95 kHz.
+
+## Lag of the drawn comparator
+
+The extracted core lags about twice as long as the schematic (lag_l_ns 102 and lag_h_ns 94 at tt, 27 C in the macro, against 64 and 46 on the schematic block benches). The wiring on the high-impedance main outputs (34 fF on threshold_high's, 26 fF on threshold_low's) is the largest term. The conversion therefore carries the macro's own lag, measured by the macro_lag bench on the extracted core with res_xhigh_po restored, and not the schematic comparator bench's. The comparator rows themselves still run on the schematic blocks, because the thresholds are not drawn as separate cells.
+
+## Whole-circuit oscillation with a capacitor on E1
+
+A 10 pF gate capacitor on E1 raised the core loop's margin on the core_loop bench to 46.6 degrees at every point, but the whole circuit at tt, 27 C then oscillated at about 600 kHz with a growing swing on the string and PCAS. core_loop breaks only the PBIAS loop and showed no second crossing. The capacitor was removed (ss_cold, 125 C stays at 43.6 degrees, open), and a whole-circuit osc run is now part of proving any change to the core.
+
+## trim_error on the schematic core
+
+trim_error first built its deck with the schematic leytherm_core and schmitt after signoff's netlist, so it simulated the schematic core although the macro was listed with its layout, and trimmed to code 39 with 3.9 steps of residue (the schematic runs at 565 kHz where the extracted runs at 498 kHz). The whole-circuit deck now takes leytherm_core from signoff's netlist when it is there, and the bench lists the drawn core. The extracted netlist names its res_xhigh_po devices by the fixed-width wrapper (res_xhigh_po_0p35), which the restoration refused; it now rescales those as well.
+
+## CI time
+
+The first cut's CI took 53 minutes, and the extracted core makes each whole-circuit transient about 1.7 times slower (155 s against 90 s at tt for 22 us at a 2 ns step). The rate benches now step at 5 ns (0.2% off the 2 ns rate, 2.1 times faster), run only as long as six periods need, trim_error runs its three offset cases side by side and trims once a case, and the flip bench reads six flips instead of ten.

@@ -6,7 +6,7 @@ The core current flows from the second unit into RTOP, down the whole trim strin
 
 Both switches are two-finger pfet_01v8_lvt (tap switch w=6, group switch w=8, l=0.35) with the tap or the bus on the middle diffusion. The middle diffusion's field edge is only its two short ends, so a tap junction leaks about 2.2 pA at 125 C whatever the width, and the outer diffusions are shared with the neighbours in the row. There is no NMOS half: an nfet junction leaks 7.7 pA a tap out of the string at 125 C, and the PMOS alone conducts at every corner because the sensed tap always sits at E1, at least 0.4 V.
 
-The error amplifier is an NMOS lvt pair (XMAP on RSENSE, XMAN on E1, w=300 l=5 each) with unit-copy loads and a tail of two unit currents. The tail is copied from a full bias unit through XMNB, and XMNR (a copy of an input device on E1) holds XMNB's drain near the tail's own voltage. At balance the load gate DA then sits where PBIAS must be, and the amplifier's gain (about 45 dB) only has to absorb what the copies do not match. The NBIAS devices are short (w=8 l=4), so NBIAS follows the bias unit within a microsecond at start-up. XMCE puts about 10 pF on E1: the loop senses RSENSE minus E1, and with E1 faster than RSENSE the E1 term is what is left at high frequency, with the wrong sign. Slowed below RSENSE, it gives phase lead instead.
+The error amplifier is an NMOS lvt pair (XMAP on RSENSE, XMAN on E1, w=300 l=5 each) with unit-copy loads and a tail of two unit currents. The tail is copied from a full bias unit through XMNB, and XMNR (a copy of an input device on E1) holds XMNB's drain near the tail's own voltage. At balance the load gate DA then sits where PBIAS must be, and the amplifier's gain (about 45 dB) only has to absorb what the copies do not match. The NBIAS devices are short (w=8 l=4), so NBIAS follows the bias unit within a microsecond at start-up.
 
 | Port | ptat_core | trim_resistor |
 |---|---|---|
@@ -117,7 +117,7 @@ The row stays open at ss_cold (-40 and 125 C) and tt, 125 C. What is left is the
 
 ### Loop stability
 
-The first amplifier's margin was 42.1 degrees at ss_cold, -40 C. The PMOS-only bus switches raised that point to 48.7 but took ss_cold, 125 C down from 50.6 to 43.6 degrees, where the sensed tap sits near 0.55 V and the switches see 1 V of body bias. Wider switches (w=10 and w=16) gave 2 degrees back. A lighter E1 (XMNR at a fifth of its area) made it worse, 39.7 degrees, which is how the sign of the E1 term showed up. About 10 pF on E1 (XMCE) brought every point to 46.6 degrees or more.
+The first amplifier's margin was 42.1 degrees at ss_cold, -40 C. The PMOS-only bus switches raised that point to 48.7 but took ss_cold, 125 C down from 50.6 to 43.6 degrees, where the sensed tap sits near 0.55 V and the switches see 1 V of body bias. Wider switches (w=10 and w=16) gave 2 degrees back. A lighter E1 (XMNR at a fifth of its area) made it worse, 39.7 degrees, which is how the sign of the E1 term showed up. About 10 pF on E1 (a pfet_01v8 w=60 l=20 gate, XMCE) brought every point to 46.6 degrees or more on the core_loop bench, but the whole circuit then oscillated: osc at tt, 27 C on the schematic showed the string voltage growing from 74.9 mV at 5 us into a 600 kHz swing between 47 and 107 mV by 20 us, with PCAS moving 140 mV, while core_loop at the same point gave 55.8 degrees and no second unity-gain crossing below 10 MHz. The same run without XMCE settles (core ripple 0.016%), so XMCE was removed and the ss_cold margin stays open at 43.6 degrees. The core_loop bench breaks only the PBIAS loop, so the oscillation runs through another path (PCAS or the tail copy on NBIAS), which the bench does not see.
 
 ### Kit trap
 
