@@ -128,3 +128,9 @@ trim_error first built its deck with the schematic leytherm_core and schmitt aft
 ## CI time
 
 The first cut's CI took 53 minutes, and the extracted core makes each whole-circuit transient about 1.7 times slower (155 s against 90 s at tt for 22 us at a 2 ns step). The rate benches now step at 5 ns (0.2% off the 2 ns rate, 2.1 times faster), run only as long as six periods need, trim_error runs its three offset cases side by side and trims once a case, and the flip bench reads six flips instead of ten.
+
+## VH setpoint slow after power-up
+
+The startup bench at ss_cold, -40 C on the extracted core gave OUT 265% off the forced run's rate after the ramp: until about 34 us the VH threshold reset the latch at VC near 0.55 V, so the macro ran a short cycle between 0.37 and 0.55 V. The VH rail's setpoint (VPREF) stayed near 0.65 V while the gate node of its mirror (PDL, two pfet_01v8_lvt w=40 l=20, about 13 pF of gate) was pulled up with VDD during the ramp and then discharged by one IB copy, about 0.1 uA, which takes some 20 us. On the schematic the same point gave 11.1%.
+
+Smaller mirror devices at the same W/L fix the start-up but take the rail setpoint's headroom at 1.62 V. With w=10 l=5 the startup bench gave 0.26% (schematic, ss_cold, -40 C), but core_supply_sensitivity on the drawn core rose to 0.82% at ss_cold (limit 0.5%, 0.39% before). With w=20 l=10 start-up gave 0.37% and core_supply_sensitivity 1.17% at ss_cold, where the rate at 1.62 V ran 1.2% above the rate at 1.8 V. The cell keeps w=40 l=20 and the startup_out_rate row stays open at ss_cold. A start-up pull-down on PDL that lets go once VPREF is up, or a larger PDL current until then, are the next steps.
