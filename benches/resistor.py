@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from leytherm.resistors import XHIGH_MODEL, code_resistance, parse_trim_resistor, restore_xhigh, string_voltages  # noqa: E402
+from leytherm.resistors import (XHIGH_MODEL, code_resistance, parse_trim_resistor, res_corner, restore_xhigh,  # noqa: E402
+                                string_voltages)
 
 # Every corner is swept over the whole range, whatever its own temperature
 TEMPERATURES = (-40, 27, 125)
@@ -48,18 +49,6 @@ def read_figures(text, names):
     if missing:
         raise ValueError(f"missing from the simulation output: {', '.join(missing[:5])}")
     return found
-
-
-def res_corner(setting, header_text):
-    """Res corner of the run, from SIGNOFF_RES and the parameter file that the header loads."""
-    names = {"typ": "nom", "typical": "nom", "nom": "nom", "high": "high", "low": "low"}
-    loaded = set(re.findall(r"parameters_res_(\w+)\.spice", header_text))
-    if len(loaded) != 1 or not loaded <= set(names.values()):
-        raise ValueError(f"the header loads res parameters {sorted(loaded)}, expected one of nom, high, low")
-    corner = loaded.pop()
-    if setting and names.get(setting.lower()) != corner:
-        raise ValueError(f"SIGNOFF_RES={setting} disagrees with the header's parameters_res_{corner}")
-    return corner
 
 
 def rename_subckt(text, old, new):

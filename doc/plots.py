@@ -4,6 +4,7 @@
 Writes doc/trim_ladder.png and doc/trim_error.png (generated files, committed with this script).
 """
 
+import csv
 import re
 import sys
 from pathlib import Path
@@ -30,18 +31,16 @@ def figures(path):
 def ladder(spec):
     fig, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
     for corner in CORNERS:
-        folder = spec / "trim_ladder" / f"{corner}_temp_27"
-        if not (folder / "ladder_op.log").exists():
+        points = spec / "trim_ladder" / f"{corner}_temp_27" / "ladder_points.csv"
+        if not points.exists():
             print(f"no trim ladder at {corner}")
             continue
-        values = figures(folder / "ladder_op.log")
-        for retry in folder.glob("ladder_op_*.log"):
-            values.update(figures(retry))
-        rate = [1 / (1 / values[f"source_{c}"] + 1 / values[f"sink_{c}"]) for c in range(128)]
+        with open(points) as table:
+            rate = [float(row["predicted_rate_hz"]) for row in csv.DictReader(table)]
         axis.plot(range(128), [r / rate[64] for r in rate], label=corner)
     axis.set_xlabel("trim code")
     axis.set_ylabel("rate / rate at code 64")
-    axis.set_title("Trim law at 27 C (operating points)")
+    axis.set_title("Trim law at 27 C (resistor network)")
     axis.grid(True, alpha=0.3)
     axis.legend()
     fig.tight_layout()

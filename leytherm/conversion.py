@@ -148,10 +148,18 @@ def charge_time(temp_c, resistance, design):
     return 2 * charge / core_current(temp_c, resistance)
 
 
+def resistance_rate(temp_c, resistance, design):
+    """Output rate in Hz of a typical part whose core sees resistance ohms, lag included."""
+    resistance = check_number(resistance, "resistance")
+    if resistance <= 0:
+        raise ValueError(f"resistance must be positive, got {resistance}")
+    return 1.0 / (charge_time(temp_c, resistance, design) + design.lag_time(temp_c))
+
+
 def rate(temp_c, code, design, corner="nom", process="tt"):
     """Output rate in Hz of a part built exactly to the netlist."""
     resistance = code_resistance(design.trim, check_code(code), temp_c, corner, process)
-    return 1.0 / (charge_time(temp_c, resistance, design) + design.lag_time(temp_c))
+    return resistance_rate(temp_c, resistance, design)
 
 
 def design_rate(temp_c, design):

@@ -1,5 +1,8 @@
 """The whole circuit in one ngspice session, for benches that trim, read and sweep codes."""
 
+import re
+from pathlib import Path
+
 from . import spice
 
 NOMINAL = 64
@@ -12,6 +15,10 @@ STEP = "5n"
 NOMINAL_RATE_HZ = 500e3
 RATE_MARGIN = 0.85
 SETTLE_S = 1e-6
+# A code reached from the nominal one switches 1 us into the run. At tt, 27 C a switch
+# from code 64 to code 0 left the rate within 0.15% of its final value from 25 us on.
+SWITCH_S = 1e-6
+SWITCHED_SETTLE_S = 25e-6
 
 
 def run_time(temp_c, longer=1):
@@ -20,29 +27,36 @@ def run_time(temp_c, longer=1):
     return longer * (SETTLE_S + 6.5 / expected)
 
 # Periods 2 to 6 after the operating point, so the loops have settled
-RATE = """let vfull = v(vdd)[length(v(vdd))-1]
+RATE_TEMPLATE = """let vfull = v(vdd)[length(v(vdd))-1]
 let vhalf = 0.5*vfull
 let t2 = -1
 let t6 = -1
-meas tran t2 when v(out)=$&vhalf rise=2
-meas tran t6 when v(out)=$&vhalf rise=6
+meas tran t2 when v(out)=$&vhalf rise={first} td={delay}
+meas tran t6 when v(out)=$&vhalf rise={last} td={delay}
 if t2 > 0 and t6 > t2
   let rate_hz = 4/(t6-t2)
 else
   let rate_hz = -1
 end
 print rate_hz"""
+RATE = RATE_TEMPLATE.format(first=2, last=6, delay=0)
+
+
+def defines_core(netlist):
+    return re.search(r"^\s*\.subckt\s+leytherm_core\b", Path(netlist).read_text(), re.IGNORECASE | re.MULTILINE) is not None
 
 
 def whole_circuit(header, netlist):
     """Bench deck of the macro from signoff's corner header and cell netlist, as the osc bench builds it."""
+    # A netlist that brings leytherm_core holds the extracted layout, which replaces the
+    # schematic core and its schmitt
+    schematic_core = [] if defines_core(netlist) else [".include cells/leytherm_core.spice", ".include cells/schmitt.spice"]
     deck = "\n".join([
         "Leytherm whole circuit",
         f".include {header}",
         f".include {netlist}",
         ".include cells/leytherm.spice",
-        ".include cells/leytherm_core.spice",
-        ".include cells/schmitt.spice",
+        *schematic_core,
         f".param code={NOMINAL} vstart=1 tramp=1n",
         ".ic v(xleytherm.vc)=0.6",
         ".include benches/harness.spice",
@@ -76,6 +90,32 @@ class Part:
                 return rate
         raise RuntimeError(f"OUT gave fewer than six edges in {run_time(temp_c, 2) * 1e6:.1f} us at {temp_c} C, "
                            f"code {code}, integrator x{scale}")
+
+    def switched_rate(self, temp_c, code, scale=1.0):
+        """OUT rate in Hz of a code reached from the nominal code's operating point.
+
+        The run starts at the nominal code and switches the trim inputs to code after
+        SWITCH_S. The rate is taken over four periods once SWITCHED_SETTLE_S has passed.
+        We use this where the code's own operating point is not found (code 0 lands on
+        a point with the core off, which then runs near 1.4 MHz at tt).
+        """
+        commands = [f"option temp={temp_c}"]
+        commands += [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(NOMINAL))]
+        commands += [f"alter c.xleytherm.xint.xc{unit}.c1 = {value * scale:.6e}"
+                     for unit, value in enumerate(self.capacitance)]
+        rate_lines = RATE_TEMPLATE.format(first=1, last=5, delay=f"{SWITCHED_SETTLE_S:.3e}")
+        for longer in (1, 2):
+            stop = SWITCHED_SETTLE_S + run_time(temp_c, longer)
+            self.session.command("\n".join(commands + [f"stop when time = {SWITCH_S:.3e}",
+                                                       f"tran {STEP} {stop * 1e6:.2f}u"]),
+                                 expected=("simulation interrupted",))
+            switch = [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(code))]
+            self.session.command("\n".join(switch + ["resume"]))
+            self.session.command("delete all")
+            rate = self.session.figures(rate_lines, ["rate_hz"])["rate_hz"]
+            if rate > 0:
+                return rate
+        raise RuntimeError(f"OUT gave fewer than five edges after the switch to code {code} at {temp_c} C")
 
     def close(self):
         self.session.close()

@@ -372,6 +372,18 @@ def read_trim_resistor(path):
     return parse_trim_resistor(Path(path).read_text())
 
 
+def res_corner(setting, header_text):
+    """Res corner of the run, from SIGNOFF_RES and the parameter file that the header loads."""
+    names = {"typ": "nom", "typical": "nom", "nom": "nom", "high": "high", "low": "low"}
+    loaded = set(re.findall(r"parameters_res_(\w+)\.spice", header_text))
+    if len(loaded) != 1 or not loaded <= set(names.values()):
+        raise ValueError(f"the header loads res parameters {sorted(loaded)}, expected one of nom, high, low")
+    corner = loaded.pop()
+    if setting and names.get(setting.lower()) != corner:
+        raise ValueError(f"SIGNOFF_RES={setting} disagrees with the header's parameters_res_{corner}")
+    return corner
+
+
 # Composite resistance
 
 def _check_code(code):

@@ -43,21 +43,25 @@ def run(deck_text, workdir, name, names, minutes=20):
     return parse_figures(simulate(deck_text, workdir, name, minutes), names)
 
 
-def simulate(deck_text, workdir, name, minutes=20):
-    """Write deck_text to workdir/name.sp, run ngspice on it and return its log."""
+def simulate(deck_text, workdir, name, minutes=20, notes_apart=False):
+    """Write deck_text to workdir/name.sp, run ngspice on it and return its log.
+
+    With notes_apart, stderr is appended after stdout instead of joining it.
+    """
     workdir = Path(workdir)
     deck = workdir / f"{name}.sp"
     deck.write_text(deck_text)
-    # stderr joins stdout so that ngspice's notes stay beside the analysis that made them
+    # stderr joins stdout so that ngspice's notes stay beside the analysis that made them.
+    # Long prints need it apart, because a note can land inside a printed line.
     result = subprocess.run(
         ["ngspice", "-b", str(deck)],
         cwd=workdir,
         stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
+        stderr=subprocess.PIPE if notes_apart else subprocess.STDOUT,
         text=True,
         timeout=60 * minutes,
     )
-    log = result.stdout
+    log = result.stdout + (result.stderr or "")
     (workdir / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited {result.returncode} on {deck}")
@@ -117,8 +121,11 @@ class Session:
         )
         self.command("set num_threads=1")
 
-    def command(self, text):
-        """Send control lines and return what ngspice printed; raise on an ngspice error."""
+    def command(self, text, expected=()):
+        """Send control lines and return what ngspice printed; raise on an ngspice error.
+
+        Lines that hold one of the expected strings are not taken as errors.
+        """
         self.count += 1
         sentinel = f"LEYTHERM_DONE_{self.count}"
         self.process.stdin.write(f"{text}\necho {sentinel}\n")
@@ -132,7 +139,8 @@ class Session:
         else:
             raise RuntimeError(f"ngspice stopped during: {text.splitlines()[0]}")
         output = "".join(lines)
-        errors = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()]
+        errors = [line for line in lines if FAILURE.search(line) and "warning" not in line.lower()
+                  and not any(text in line for text in expected)]
         if errors:
             raise RuntimeError(f"ngspice reported on {self.deck.name}: {errors[0].strip()}")
         return output

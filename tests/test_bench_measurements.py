@@ -10,7 +10,7 @@ import pytest
 
 from leytherm import spice
 from leytherm.part import whole_circuit
-from leytherm.resistors import parse_trim_resistor
+from leytherm.resistors import parse_trim_resistor, string_voltages
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -209,77 +209,27 @@ def test_margin_missing_figure_fails(name):
         core_loop.margin(figures)
 
 
-# trim ladder
+# trim ladder deck
 
-def geometric(ratio, bumps=()):
-    """Rate per code growing by ratio each step, with the step above each code in bumps replaced."""
-    rate = [1.0]
-    for code in range(127):
-        rate.append(rate[-1] * dict(bumps).get(code, ratio))
-    return rate
+def test_ladder_deck_hints_every_string_node():
+    trim = parse_trim_resistor(SYNTHETIC_TRIM)
+    deck, current = trim_ladder.ladder_deck("/corner/header.spice", "/corner/cells.spice", trim, 1.8, 27.0, "nom")
+    lines = deck.splitlines()
+    # 25.8649 mV x ln 8 over the 67 kohm nominal code
+    assert current == pytest.approx(0.802755e-6, rel=1e-5)
+    assert f"itest 0 rtop dc {current:.6e}" in lines
+    assert any(line.startswith(".option klu") for line in lines)
+    assert sum(line == "op" for line in lines) == 128
+    assert lines.count('echo "begin code 127"') == 1
 
-
-def test_ladder_known_answer():
-    source = [1e-6 * 1.005**code for code in range(128)]
-    sink = [3 * current for current in source]
-    rate = trim_ladder.ladder(source, sink)
-    assert len(rate) == 128
-    assert rate[0] == pytest.approx(0.75e-6, rel=1e-12)
-    assert rate[127] == pytest.approx(0.75e-6 * 1.005**127, rel=1e-12)
-    assert trim_ladder.ladder(sink, source) == pytest.approx(rate, rel=1e-12)
-
-
-@pytest.mark.parametrize("code", [0, 64, 127])
-@pytest.mark.parametrize("bad", [0.0, -1e-7, math.nan])
-@pytest.mark.parametrize("side", ["source", "sink"])
-def test_ladder_refuses_current(code, bad, side):
-    currents = {"source": [1e-6] * 128, "sink": [2e-6] * 128}
-    currents[side][code] = bad
-    with pytest.raises(RuntimeError):
-        trim_ladder.ladder(currents["source"], currents["sink"])
-
-
-def test_ladder_missing_code_fails():
-    with pytest.raises((RuntimeError, IndexError)):
-        trim_ladder.ladder([1e-6] * 127, [1e-6] * 127)
-
-
-def test_figures_geometric_ladder():
-    result = trim_ladder.figures(geometric(1.005))
-    assert result["step_max_pct"] == pytest.approx(0.5, rel=1e-9)
-    assert result["range_up_pct"] == pytest.approx((1.005**63 - 1) * 100, rel=1e-9)
-    assert result["range_down_pct"] == pytest.approx((1 - 1.005**-64) * 100, rel=1e-9)
-
-
-def test_figures_rising_with_one_large_step():
-    result = trim_ladder.figures(geometric(1.005, {40: 1.012}))
-    assert result["step_max_code"] == 40
-    assert result["step_max_pct"] == pytest.approx(1.2, rel=1e-9)
-    assert result["range_up_pct"] == pytest.approx((1.005**63 - 1) * 100, rel=1e-9)
-    assert result["range_down_pct"] == pytest.approx((1 - 1 / (1.005**63 * 1.012)) * 100, rel=1e-9)
-
-
-def test_figures_falling_with_one_large_step():
-    result = trim_ladder.figures(geometric(1 / 1.005, {90: 1 / 1.012}))
-    assert result["step_max_code"] == 90
-    assert result["step_max_pct"] == pytest.approx((1 - 1 / 1.012) * 100, rel=1e-9)
-    assert result["range_up_pct"] == pytest.approx((1 / (1.005**62 * 1.012) - 1) * 100, rel=1e-9)
-    assert result["range_down_pct"] == pytest.approx((1 - 1.005**64) * 100, rel=1e-9)
-
-
-@pytest.mark.parametrize("low_code, high_code", [(20, 100), (100, 20)])
-@pytest.mark.parametrize("direction", [1, -1])
-def test_figures_picks_largest_step_in_either_order(low_code, high_code, direction):
-    bumps = {low_code: 1.009**direction, high_code: 1.011**direction}
-    result = trim_ladder.figures(geometric(1.005**direction, bumps))
-    assert result["step_max_code"] == high_code
-    assert result["step_max_pct"] == pytest.approx(abs(1.011**direction - 1) * 100, rel=1e-9)
-
-
-@pytest.mark.parametrize("rate", [geometric(1.005)[:127], geometric(1.005)[1:], [], geometric(1.005) + [2.0]])
-def test_figures_refuse_wrong_length(rate):
-    with pytest.raises(RuntimeError):
-        trim_ladder.figures(rate)
+    nodeset = " ".join(line for line in lines if line.startswith((".nodeset", "+")))
+    hinted = dict(re.findall(r"v\(([^)]+)\)=([-0-9.]+)", nodeset))
+    for node in string_voltages(trim, 27):
+        name = {"RTOP": "rtop", "RBOT": "rbot"}.get(node, f"xtrim.{node}".lower())
+        assert name in hinted, node
+    assert "xtrim.xrxh0.t1" in hinted and "xtrim.xrxh1.t2" in hinted
+    assert all(0 < float(volts) < 1.8 for volts in hinted.values())
+    assert not any(name.startswith("xdut.") for name in hinted)
 
 
 # resistor bench helpers
@@ -333,13 +283,15 @@ def test_read_figures_repeat_and_case():
 
 # whole-circuit deck
 
-def test_whole_circuit_deck():
-    deck = whole_circuit("/corner/header.spice", "/corner/cells.spice")
+def test_whole_circuit_deck(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* ptat_core\n.subckt ptat_core VDD VSS PBIAS PCAS RTOP RSENSE RBOT\n.ends ptat_core\n")
+    deck = whole_circuit("/corner/header.spice", cells)
     lines = deck.splitlines()
     harness = spice.inline_includes((ROOT / "benches" / "harness.spice").read_text())
     assert lines[0] == "Leytherm whole circuit"
     assert ".include /corner/header.spice" in lines
-    assert ".include /corner/cells.spice" in lines
+    assert f".include {cells}" in lines
     assert ".param code=64 vstart=1 tramp=1n" in lines
     assert ".ic v(xleytherm.vc)=0.6" in lines
     assert lines[-1] == ".end"
@@ -350,6 +302,17 @@ def test_whole_circuit_deck():
     assert harness.strip() in deck
     assert "xleytherm vdd 0 vref trim0 trim1 trim2 trim3 trim4 trim5 trim6 out leytherm" in lines
     assert lines.index(".param code=64 vstart=1 tramp=1n") < lines.index(harness.splitlines()[0])
+    assert re.search(r"^\.subckt leytherm_core\b", deck, re.MULTILINE | re.IGNORECASE)
+
+
+def test_whole_circuit_takes_the_extracted_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* leytherm_core, extracted by Magic\n.subckt leytherm_core VDD VSS PBIAS PCAS VC VL VH UP UPB\n"
+                     ".ends leytherm_core\n")
+    deck = whole_circuit("/corner/header.spice", cells)
+    assert not re.search(r"^\.subckt leytherm_core\b", deck, re.MULTILINE | re.IGNORECASE)
+    assert not re.search(r"^\.subckt schmitt\b", deck, re.MULTILINE | re.IGNORECASE)
+    assert re.search(r"^\.subckt leytherm\b", deck, re.MULTILINE | re.IGNORECASE)
 
 
 # trim error count
@@ -363,25 +326,6 @@ def test_count_known_answer(rate_hz, expected):
 def test_count_refuses(bad):
     with pytest.raises((ValueError, OverflowError, TypeError)):
         trim_error.count(bad)
-
-
-def test_implausible_finds_false_points_in_a_row():
-    ladder_bench = load_bench("trim_ladder")
-    source = [0.58e-6 * 1.005**code for code in range(128)]
-    sink = list(source)
-    for code in (3, 124, 126, 127):
-        source[code], sink[code] = 7.07e-6, 8.06e-6
-    assert ladder_bench.implausible(source, sink) == [3, 124, 126, 127]
-    assert ladder_bench.implausible(sink, source) == [3, 124, 126, 127]
-
-
-def test_implausible_accepts_a_smooth_ladder_and_flags_garbage():
-    ladder_bench = load_bench("trim_ladder")
-    source = [0.58e-6 * 1.005**code for code in range(128)]
-    assert ladder_bench.implausible(source, source) == []
-    source[40] = float("nan")
-    source[41] = -1e-7
-    assert ladder_bench.implausible(source, list(source)) == [40, 41]
 
 
 # trim error: parts a residue away from the trimmed one

@@ -10,6 +10,7 @@ from leytherm.conversion import (
     count_rate,
     design_rate,
     rate,
+    resistance_rate,
     temperature_from_count,
 )
 from leytherm.ladder import load_trim_resistor
@@ -37,6 +38,18 @@ def test_design_rate_known_answer():
     assert design_rate(27, flat_design(SYNTHETIC, lag_s=6e-9)) == pytest.approx(1 / 2.005136e-6, rel=2e-6)
     # 80 fC drawn by the comparator each half period adds a tenth to the 800 fC of C x swing
     assert design_rate(27, flat_design(SYNTHETIC, charge_c=80e-15)) == pytest.approx(501722 / 1.1, rel=2e-6)
+
+
+def test_resistance_rate_known_answer():
+    # 25.8649 mV x ln 8 over 67 kohm is 0.802755 uA, so the charge time is 1.993136 us,
+    # and a 6 ns lag sum adds 12 ns to the period
+    design = flat_design(SYNTHETIC, lag_s=6e-9)
+    assert resistance_rate(27, 67e3, design) == pytest.approx(1 / 2.005136e-6, rel=2e-6)
+    assert resistance_rate(27, 2 * 67e3, design) == pytest.approx(1 / (2 * 1.993136e-6 + 12e-9), rel=2e-6)
+    assert rate(27, 100, design) == resistance_rate(27, code_resistance(SYNTHETIC, 100, 27), design)
+    for bad in (0.0, -67e3, math.nan, None, "67k"):
+        with pytest.raises(ValueError):
+            resistance_rate(27, bad, design)
 
 
 def test_lag_that_follows_temperature():
