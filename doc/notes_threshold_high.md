@@ -120,3 +120,40 @@ Attempts 1 to 6 were measured with a scratch ramp bench: same surroundings and t
 - `<` and `>` in a `let` are read as redirection. The start-up bench uses `lt` and `gt`.
 - `$p1.vb` takes the dot as part of the variable name. The loop bench writes `{$p1}.vb`.
 - A mismatch seed can put the main crossing outside a 1.5 mV fine window around the decision. The offset runs sweep the main output separately over 40 mV.
+
+## Offset margin
+
+The row comparator_offset_high asks for at most 2 mV of sigma over ten mismatch samples at tt, 27 C. The comparator_offset bench (`--samples 10`, seeds 1 to 10) gives 2.17 mV, and the second draw (`--seed 2`) gives 1.51 mV. The block bench's 1.20 mV above came from other seeds.
+
+| Sample (seed 1) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cross_h_mv | 0.78 | -2.57 | 2.27 | 1.11 | -0.95 | -4.13 | -4.03 | -0.83 | -1.47 | 0.58 |
+
+**Contributions.** We set mult=1e6 on one group at a time, which switches off only its mismatch term, and ran the same ten samples again. The table gives the RMS of the change of each sample.
+
+| Group | Devices | RMS share (mV) |
+|---|---|---|
+| Strong half | XM3A to XM3D and XM1A to XM1D (pfet_01v8_lvt, four w=2 l=0.5 fingers each) | 1.43 |
+| Throttle pair | XM7, XM5 (pfet_01v8_lvt w=32 l=20) | 0.97 |
+| Loads | XRR, XRM (res_xhigh_po w=0.35 l=220) | 0.77 |
+| Second-stage pair | XSA, XSB (nfet_01v8_lvt w=2 l=1) | 0.72 |
+| Sensing pair | XM4, XM2 (nfet_01v8 w=1.5 l=20) | 0.71 |
+| Second-stage diode loads | XPA, XPB (pfet_01v8_lvt w=1 l=2) | 0.69 |
+| NMOS mirror | XND2, XNO2 (nfet_01v8 w=1 l=2) | 0.63 |
+| PMOS mirror | XPA2, XPB2 (pfet_01v8_lvt w=1 l=2) | 0.51 |
+| Rail, setpoint and bias | | 0.28 |
+| Clamp, gain stage, M8 and M6 | | 0.11 or less |
+
+The strong half matters although M7 throttles it, probably because M7 runs close to the edge of saturation, so its drain voltage still sets part of the current. The pfet_01v8_lvt devices have the kit's worst matching (A_Vt 10.9 mV um), so the small lvt loads of the second stage count as much as the larger pairs.
+
+**Attempts.** Every attempt changed both thresholds at once. Each was checked on comparator_offset and on the comparator bench at tt, ss_cold and ff_hot at -40, 27 and 125 C.
+
+| Attempt | VH changes | cross_h sigma, seed 1 / seed 2 (mV) | What failed |
+|---|---|---|---|
+| 1 | M3 and M1 eight fingers each with M9 two, XSA and XSB w=4 l=2, XPA, XPB, XPA2, XPB2, XND2 and XNO2 w=2 l=4 | 1.64 / not run | lag_h 92 to 126 ns (45 ns before at tt, 27 C), comparator_charge -3.55 fC at ss_cold, -40 C, comparator_lag_supply 3.98 ns |
+| 2 | XSA and XSB w=4 l=2, XM7 and XM5 w=64 l=20 | 2.05 / 1.55 | lag_h 91 ns at tt, 125 C and 104 ns at ss_cold, 125 C (54.5 and 61.8 ns before), comparator_lag_share +1.87 % at ss_cold, 125 C |
+| 3 | attempt 2 with M3 and M1 eight fingers each and M9 two | 1.83 / 1.51 | lag_h 117 ns at ss_cold, 125 C, comparator_lag_share +2.45 %, comparator_charge -3.77 fC at ss_cold, -40 C (charge_h at tt, 27 C went from 68.6 to 78.4 fC) |
+
+Screened alone at tt, 27 C, the larger second-stage pair took lag_h from 45 to 65 ns, and the larger lvt loads and mirrors to 75 ns. The wider throttle pair cost nothing at 27 C (45.0 ns) but gave 2.13 mV, and eight fingers in M3 and M1 made the decision faster (37.9 ns) but gave 2.16 mV on the new draws. The 125 C slowdown of attempts 2 and 3 appeared only with the wider XM7 and XM5. It is likely the loss of M1's margin that attempt 6 above met, but we did not isolate it. Swapping XSA and XSB to nfet_01v8 at the same size gave 1.50 mV, but it left the tail node st at 109 mV at tt, 27 C, with less at ss_cold, so we did not pursue it.
+
+Three attempts missed, so the cell stays as it was and the row stays open. The loads and the sensing pair are the candidates left. Both need more area on the main output or on VC, so they will cost lag or charge as well.

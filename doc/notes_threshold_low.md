@@ -95,3 +95,39 @@ Its lag share deviation reached -0.224 % at ff_hot, 125 C and +0.139 % at ss_col
 - A DC sweep hands its sweep value to `time` in B-sources, so the triangle source turned VC into a triangle of the sweep variable. The bench enables the triangle only for the transient.
 - The pass-gate R-C first had res_xhigh_po between the gate node and the MIM. At DC that node floated and the behavioural body settled at -6.5e14 V, with the rail at 3 V. The MIM is now on the gate side and the resistor goes to VSS.
 - The first fine DC sweep after the operating point could start on a stale state and report the crossing 1 mV early. The bench sweeps down to OUT high first and takes the last crossing.
+
+## Offset margin
+
+The row comparator_offset_low asks for at most 2 mV of sigma over ten mismatch samples at tt, 27 C. The comparator_offset bench (`--samples 10`, seeds 1 to 10) gives 2.04 mV, and the second draw (`--seed 2`) gives 1.13 mV. We wanted 1.5 mV or less on both draws, so we first looked for the pairs that carry it.
+
+| Sample (seed 1) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| cross_l_mv | 2.11 | 2.41 | 2.00 | 0.86 | -2.31 | -1.70 | 0.28 | 3.30 | -1.55 | -1.51 |
+
+**Contributions.** `mult` on a kit device scales only its mismatch term, so we set mult=1e6 on one group at a time in a scratch copy of the cell and ran the same ten samples again. The draws of the other devices do not move, so the change of each sample is that group's share of it. The table gives the RMS of those changes.
+
+| Group | Devices | RMS share (mV) |
+|---|---|---|
+| Sensing pair | xm3, xm1 (pfet_01v8 w=48 l=1.5) | 0.88 |
+| Second-stage pair | xs2a, xs2b (nfet_01v8_lvt w=2 l=1) | 0.83 |
+| Throttle pair | xm8, xm6 (nfet_01v8 w=4 l=20) | 0.52 |
+| Gain-stage NMOS mirror | xgnd, xgns (nfet_01v8 w=1 l=2) | 0.51 |
+| Second-stage diode loads | xs2da, xs2db (pfet_01v8 w=2 l=2) | 0.46 |
+| Gain-stage PMOS mirror | xga, xgb | 0.37 |
+| Follower clamps and their diodes | xfr, xfm, xsgn, xsgm, xdgn, xdgm | 0.36 |
+| Degeneration pair | xm7, xm5 | 0.18 |
+| Native pair, cascodes, rail and bias | xm4, xm2, xca3, xca1, rail devices | 0.02 or less |
+
+No single pair dominates. The second stage and the gain stage together carry about as much as the sensing pair, because the main gain at the crossing divides their offset by only about 6.
+
+**Attempts.** Every attempt changed both thresholds at once, so the comparator figures below are for the pair of cells. Each was checked on comparator_offset (seeds 1 to 10) and on the comparator bench at tt, ss_cold and ff_hot at -40, 27 and 125 C.
+
+| Attempt | VL changes | cross_l sigma, seed 1 / seed 2 (mV) | What failed |
+|---|---|---|---|
+| 1 | second-stage pair w=4 l=2, its diode loads and the PMOS mirror w=4 l=4, NMOS mirror w=2 l=4 | 1.61 / not run | lag_l 100 to 132 ns (66 ns before at tt, 27 C), comparator_lag_supply 3.98 ns at ff_hot, -40 C, comparator_charge -3.55 fC at ss_cold, -40 C |
+| 2 | second-stage pair w=4 l=2, xm8 and xm6 w=8 l=20 | 1.62 / 0.95 | comparator_lag_share +1.87 % at ss_cold, 125 C, through the VH changes |
+| 3 | as attempt 2 | 1.62 / 0.95 | comparator_lag_share +2.45 % and comparator_charge -3.77 fC at ss_cold, through the VH changes |
+
+Single changes screened at tt, 27 C on the same benches show where the lag goes. The larger diode loads and mirrors alone took lag_l from 66 to 102 ns and only brought the sigma to 1.94 mV. The larger second-stage pair alone gave 1.70 mV and 76 ns. A wider throttle pair (xm8, xm6 w=8) cost no lag (62 ns) but gained little (1.96 mV). Lengthening the sensing pair to l=3 (with xm3f) doubled the charge drawn from VC (136 fC against 70 fC). Swapping the second-stage pair to nfet_01v8 at the same size left the tail node at 78 mV at tt, 27 C, and the sigma rose to 2.19 mV.
+
+So the VL cell can reach about 1.6 mV with the larger second-stage pair and throttle pair, at about 6 to 8 ns more lag. None of the three attempts kept every comparator row together with the VH changes, so the cells stay as they were and the row stays open. A lower offset at VL needs more main gain at the crossing rather than larger devices, because most of the spread comes from behind the main stage.
