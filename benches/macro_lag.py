@@ -1,6 +1,6 @@
-"""Comparator lags of the whole macro at the nominal code, with res_xhigh_po's temperature
-coefficient restored, and the charge beyond C times the swing that its rate implies: the
-conversion's typical lag and charge curves (run at tt, -40, 27 and 125 C)."""
+"""Comparator lag and charge of the whole macro, as the conversion carries them: the lag sum
+and the charge beyond C times the swing that fit the rates at codes 32, 64 and 96, with
+res_xhigh_po's temperature coefficient restored (run at tt, -40, 27 and 125 C)."""
 
 import os
 import sys
@@ -8,9 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import datasheet, spice  # noqa: E402
-from leytherm.conversion import implied_charge  # noqa: E402
+from leytherm.conversion import fit_lag_charge  # noqa: E402
 from leytherm.part import NOMINAL, Part  # noqa: E402
 from leytherm.resistors import restore_xhigh  # noqa: E402
+
+CODES = (32, NOMINAL, 96)
 
 
 def main():
@@ -20,14 +22,24 @@ def main():
     res_corner = {"typ": "nom", "typical": "nom"}.get(res_corner, res_corner)
     restored = workdir / "cells_restored.spice"
     restored.write_text(restore_xhigh(netlist.read_text(), temp_c, res_corner))
+
+    rates = {}
     with Part(header, restored, workdir, "lag") as part:
-        rate, lag_l, lag_h = part.lags(temp_c, NOMINAL)
-    print(f"freq_khz = {rate / 1e3:.4f}")
-    print(f"lag_l_ns = {lag_l:.3f}")
-    print(f"lag_h_ns = {lag_h:.3f}")
-    print(f"lag_sum_ns = {lag_l + lag_h:.3f}")
-    charge = implied_charge(rate, (lag_l + lag_h) * 1e-9, temp_c, datasheet.design())
+        for code in CODES:
+            if code == NOMINAL:
+                rates[code], lag_l, lag_h = part.lags(temp_c, code)
+            else:
+                rates[code] = part.rate(temp_c, code)
+    for code, rate in rates.items():
+        print(f"freq_khz_code_{code} = {rate / 1e3:.4f}")
+
+    # the crossing-to-edge lags at the nominal code, beside the fitted ones
+    print(f"crossing_lag_l_ns = {lag_l:.3f}")
+    print(f"crossing_lag_h_ns = {lag_h:.3f}")
+    lag, charge, residual = fit_lag_charge(rates, temp_c, datasheet.design())
+    print(f"lag_sum_ns = {lag * 1e9:.3f}")
     print(f"implied_charge_fc = {charge * 1e15:.3f}")
+    print(f"fit_residual_pct = {residual * 100:.4f}")
 
 
 if __name__ == "__main__":

@@ -162,18 +162,28 @@ def rate(temp_c, code, design, corner="nom", process="tt"):
     return resistance_rate(temp_c, resistance, design)
 
 
-def implied_charge(rate_hz, lag_s, temp_c, design, code=NOMINAL_CODE):
-    """Charge beyond C times the swing, in coulombs a half period, that a part built exactly
-    to the netlist must draw from VC to run at rate_hz with a lag sum of lag_s."""
-    rate_hz = check_number(rate_hz, "rate")
-    lag_s = check_number(lag_s, "lag")
-    if rate_hz <= 0 or lag_s < 0:
-        raise ValueError("the rate must be positive and the lag not negative")
-    ramps = 1.0 / rate_hz - 2 * lag_s
-    if ramps <= 0:
-        raise ValueError("the lag takes the whole period")
-    current = core_current(temp_c, code_resistance(design.trim, check_code(code), temp_c))
-    return current * ramps / 2 - design.capacitance_f * design.swing_v
+def fit_lag_charge(rates, temp_c, design):
+    """Lag sum and charge beyond C times the swing that fit a part's rates at several codes.
+
+    A period is 2 Q / I(code) + 2 L, so the measured periods against 2 / I(code) give the
+    charge Q a half period as the slope and the lag sum L as half the intercept. Returns
+    (L in s, Q - C x swing in coulombs, the largest period residual as a fraction).
+    """
+    if not isinstance(rates, dict) or len({check_code(code) for code in rates}) < 2:
+        raise ValueError("the fit needs rates at two codes or more")
+    weights, periods = [], []
+    for code, rate_hz in rates.items():
+        rate_hz = check_number(rate_hz, f"rate at code {code}")
+        if rate_hz <= 0:
+            raise ValueError(f"rate at code {code} must be positive")
+        current = core_current(temp_c, code_resistance(design.trim, check_code(code), temp_c))
+        weights.append(2.0 / current)
+        periods.append(1.0 / rate_hz)
+    slope, intercept = np.polyfit(weights, periods, 1)
+    residual = max(abs(slope * w + intercept - p) / p for w, p in zip(weights, periods))
+    if slope <= 0 or intercept < 0:
+        raise ValueError(f"the rates give no physical fit (charge {slope:.3g} C, lag {intercept / 2:.3g} s)")
+    return intercept / 2, slope - design.capacitance_f * design.swing_v, residual
 
 
 def design_rate(temp_c, design):

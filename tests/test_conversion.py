@@ -9,7 +9,7 @@ from leytherm.conversion import (
     charge_time,
     count_rate,
     design_rate,
-    implied_charge,
+    fit_lag_charge,
     rate,
     resistance_rate,
     temperature_from_count,
@@ -32,19 +32,25 @@ WINDOW = 160000  # 20 ms
 GENERIC_RATE_RATIO_125 = 1.2108818
 
 
-def test_implied_charge_known_answer():
-    # 0.802755 uA over the 1.993136 us of a 2 pF x 0.4 V part: no charge beyond C x swing
-    flat = flat_design(SYNTHETIC, lag_s=0.0)
-    assert implied_charge(501722, 0.0, 27, flat) == pytest.approx(0.0, abs=2e-19)
-    # a tenth slower with no lag is 80 fC, and the same period with a 6 ns lag sum is less
-    assert implied_charge(501722 / 1.1, 0.0, 27, flat) == pytest.approx(80e-15, rel=1e-5)
-    assert implied_charge(501722 / 1.1, 6e-9, 27, flat) == pytest.approx(80e-15 - 0.802755e-6 * 6e-9, rel=1e-4)
+def test_fit_lag_charge_known_answer():
+    # rates built from a 6 ns lag sum and 80 fC over C x swing come back out of the fit
+    truth = flat_design(SYNTHETIC, lag_s=6e-9, charge_c=80e-15)
+    rates = {code: rate(27, code, truth) for code in (20, 64, 110)}
+    lag, charge, residual = fit_lag_charge(rates, 27, flat_design(SYNTHETIC))
+    assert lag == pytest.approx(6e-9, rel=1e-6)
+    assert charge == pytest.approx(80e-15, rel=1e-6)
+    assert residual < 1e-9
+    # codes in either order, and a 1% slower code shows as a residual
+    assert fit_lag_charge(dict(reversed(list(rates.items()))), 27, truth)[0] == pytest.approx(6e-9, rel=1e-6)
+    slowed = {**rates, 110: rates[110] / 1.01}
+    assert fit_lag_charge(slowed, 27, truth)[2] > 1e-3
 
 
-@pytest.mark.parametrize("rate_hz, lag_s", [(0.0, 0.0), (-5e5, 0.0), (5e5, -1e-9), (5e5, 1e-6), (None, 0.0), ("5e5", 0.0)])
-def test_implied_charge_refuses(rate_hz, lag_s):
+@pytest.mark.parametrize("rates", [{64: 5e5}, {64: 5e5, 65: -1.0}, {64: 5e5, 70: None}, {64: 5e5, 200: 5e5},
+                                   {64: 5e5, 70: "5e5"}, [(64, 5e5), (70, 5.1e5)], {64: 5e5, 90: 4e5}])
+def test_fit_lag_charge_refuses(rates):
     with pytest.raises(ValueError):
-        implied_charge(rate_hz, lag_s, 27, flat_design(SYNTHETIC, lag_s=0.0))
+        fit_lag_charge(rates, 27, flat_design(SYNTHETIC))
 
 
 def test_design_rate_known_answer():

@@ -133,4 +133,4 @@ The first cut's CI took 53 minutes, and the extracted core makes each whole-circ
 
 The startup bench at ss_cold, -40 C on the extracted core gave OUT 265% off the forced run's rate after the ramp: until about 34 us the VH threshold reset the latch at VC near 0.55 V, so the macro ran a short cycle between 0.37 and 0.55 V. The VH rail's setpoint (VPREF) stayed near 0.65 V while the gate node of its mirror (PDL, two pfet_01v8_lvt w=40 l=20, about 13 pF of gate) was pulled up with VDD during the ramp and then discharged by one IB copy, about 0.1 uA, which takes some 20 us. On the schematic the same point gave 11.1%.
 
-Smaller mirror devices at the same W/L fix the start-up but take the rail setpoint's headroom at 1.62 V. With w=10 l=5 the startup bench gave 0.26% (schematic, ss_cold, -40 C), but core_supply_sensitivity on the drawn core rose to 0.82% at ss_cold (limit 0.5%, 0.39% before). With w=20 l=10 start-up gave 0.37% and core_supply_sensitivity 1.17% at ss_cold, where the rate at 1.62 V ran 1.2% above the rate at 1.8 V. The cell keeps w=40 l=20 and the startup_out_rate row stays open at ss_cold. A start-up pull-down on PDL that lets go once VPREF is up, or a larger PDL current until then, are the next steps.
+Smaller mirror devices at the same W/L fix the start-up but take the rail setpoint's headroom at 1.62 V. With w=10 l=5 the startup bench gave 0.26% (schematic, ss_cold, -40 C), but core_supply_sensitivity on the drawn core rose to 0.82% at ss_cold (limit 0.5%, 0.39% before). With w=20 l=10 start-up gave 0.37% and core_supply_sensitivity 1.17% at ss_cold, where the rate at 1.62 V ran 1.2% above the rate at 1.8 V. A third attempt kept the mirror and added a start-up pull-down on PDL (an nfet gated by a node that a weak pfet on VPREF pulls up against an IB copy). It passed DRC, LVS and core_supply_sensitivity (0.44% at ss_cold), but the detector only pulled up during the ramp, before IB arrived, and lost to the IB copy afterwards, so the startup bench still gave 258% at ss_cold, -40 C. The cell keeps w=40 l=20 without the pull-down, and the startup_out_rate row stays open at ss_cold. A detector whose trip tracks VDD minus the setpoint at every corner is the next step.
