@@ -21,7 +21,7 @@ from leytherm.resistors import restore_xhigh  # noqa: E402
 from leytherm.trim import trim_code  # noqa: E402
 
 RESIDUE_STEPS = 0.45
-STEP = 1.005
+STEP = 1.0053
 
 # Core amplifier input offset: sigma from the core's mismatch run (see the datasheet), put
 # on the gate of one input device of the pair
@@ -52,7 +52,7 @@ def residue_rate(rate_hz, trimmed_hz, target_hz, steps, design, temp_c):
 
 
 def residue_steps(rate_hz, target_hz):
-    """Trim residue in steps of 0.5%: how far a rate sits from the target."""
+    """Trim residue in steps of the ladder (0.53%): how far a rate sits from the target."""
     return math.log(rate_hz / target_hz) / math.log(STEP)
 
 

@@ -41,7 +41,7 @@ def ladder_deck(header, netlist, trim, vdd, temp_c, corner):
         *(f"vt{bit} trim{bit} 0 0" for bit in range(7)),
         "xtrim rtop rsense rbot trim0 trim1 trim2 trim3 trim4 trim5 trim6 vdd 0 trim_resistor",
         *core.nodeset_lines(string_hints(trim, vdd, temp_c, corner)),
-        "* adjacent codes differ by 0.5% of a 50 mV drop, so the points are solved tightly",
+        "* adjacent codes differ by 0.53% of a 50 mV drop, so the points are solved tightly",
         ".option klu reltol=1e-6 vntol=1e-10",
         ".control",
         "set num_threads=1",

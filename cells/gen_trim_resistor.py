@@ -4,7 +4,9 @@
 import os
 
 TAPS = 128
-STEP = 1.005
+# 0.53% a tap: the comparator's lag takes about 14% of the period and does not scale with R,
+# so R(0)/R(64) must reach 1.40 for the rate to fall 25% at code 0 (1.376 at 0.5% gave 24.4%)
+STEP = 1.0053
 NOMINAL_CODE = 64
 
 # res_generic_po at w = 1 um reads 51.06 ohm per um of length (tt, 27 C)

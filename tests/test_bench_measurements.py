@@ -344,21 +344,21 @@ def residue_design(lag_s):
 
 def test_residue_rate_without_lag_scales_the_rate():
     design = residue_design(0.0)
-    # trimmed exactly on target: +0.45 step multiplies every rate by 1.005^0.45
-    assert trim_error.residue_rate(600e3, 500e3, 500e3, 0.45, design, 125) == pytest.approx(600e3 * 1.005 ** 0.45)
-    assert trim_error.residue_rate(600e3, 500e3, 500e3, -0.45, design, 125) == pytest.approx(600e3 * 1.005 ** -0.45)
+    # trimmed exactly on target: +0.45 step multiplies every rate by 1.0053^0.45
+    assert trim_error.residue_rate(600e3, 500e3, 500e3, 0.45, design, 125) == pytest.approx(600e3 * 1.0053 ** 0.45)
+    assert trim_error.residue_rate(600e3, 500e3, 500e3, -0.45, design, 125) == pytest.approx(600e3 * 1.0053 ** -0.45)
     # trimmed 0.2 step high, asked for 0.45 high: 0.25 step more
-    trimmed = 500e3 * 1.005 ** 0.2
-    assert trim_error.residue_rate(600e3, trimmed, 500e3, 0.45, design, 125) == pytest.approx(600e3 * 1.005 ** 0.25)
+    trimmed = 500e3 * 1.0053 ** 0.2
+    assert trim_error.residue_rate(600e3, trimmed, 500e3, 0.45, design, 125) == pytest.approx(600e3 * 1.0053 ** 0.25)
 
 
 def test_residue_rate_keeps_the_lag():
     # 100 ns of lag a period: the charge time scales and the lag stays
     design = residue_design(50e-9)
-    scale = (1 / (500e3 * 1.005 ** 0.45) - 100e-9) / (1 / 500e3 - 100e-9)
+    scale = (1 / (500e3 * 1.0053 ** 0.45) - 100e-9) / (1 / 500e3 - 100e-9)
     expected = 1 / ((1 / 600e3 - 100e-9) * scale + 100e-9)
     assert trim_error.residue_rate(600e3, 500e3, 500e3, 0.45, design, 125) == pytest.approx(expected, rel=1e-12)
-    assert expected != pytest.approx(600e3 * 1.005 ** 0.45, rel=1e-5)
+    assert expected != pytest.approx(600e3 * 1.0053 ** 0.45, rel=1e-5)
 
 
 @pytest.mark.parametrize("bad", [None, math.nan, -1.0, 0.0, "5e5"])
@@ -368,5 +368,5 @@ def test_residue_rate_refuses(bad):
 
 
 def test_residue_steps():
-    assert trim_error.residue_steps(500e3 * 1.005 ** 0.3, 500e3) == pytest.approx(0.3)
-    assert trim_error.residue_steps(500e3, 500e3 * 1.005 ** 0.3) == pytest.approx(-0.3)
+    assert trim_error.residue_steps(500e3 * 1.0053 ** 0.3, 500e3) == pytest.approx(0.3)
+    assert trim_error.residue_steps(500e3, 500e3 * 1.0053 ** 0.3) == pytest.approx(-0.3)
