@@ -10,13 +10,14 @@ Leytherm flips over eight periods: VC at each edge, dump levels and core ripple
 .tran 5n 30u
 .control
 set num_threads=1
+* PO and NO by their names in the extracted core
 save v(xleytherm.up) v(vdd) v(xleytherm.vc) v(xleytherm.vl) v(xleytherm.vh) v(xleytherm.rtop) v(xleytherm.rbot)
-+ v(xleytherm.xcore.xsteering.po) v(xleytherm.xcore.xsteering.no) v(xleytherm.xcore.vgl) v(xleytherm.xcore.vgh)
++ v(xleytherm.xcore.xsteering_po) v(xleytherm.xcore.xsteering_no) v(xleytherm.xcore.vgl) v(xleytherm.xcore.vgh)
 run
 let vhalf = 0.5*v(vdd)[length(v(vdd))-1]
 let vc = v(xleytherm.vc)
-let po_error = v(xleytherm.xcore.xsteering.po) - vc
-let no_error = v(xleytherm.xcore.xsteering.no) - vc
+let po_error = v(xleytherm.xcore.xsteering_po) - vc
+let no_error = v(xleytherm.xcore.xsteering_no) - vc
 let edge_l = vc - v(xleytherm.vl)
 let edge_h = vc - v(xleytherm.vh)
 let flips = 6
@@ -32,8 +33,8 @@ foreach k 0 1 2 3 4 5
   * against VC at the flip
   let tlb = tl - 5n
   let thb = th - 5n
-  meas tran po_before find v(xleytherm.xcore.xsteering.po) at=$&tlb
-  meas tran no_before find v(xleytherm.xcore.xsteering.no) at=$&thb
+  meas tran po_before find v(xleytherm.xcore.xsteering_po) at=$&tlb
+  meas tran no_before find v(xleytherm.xcore.xsteering_no) at=$&thb
   meas tran vc_at_l find vc at=$&tl
   meas tran vc_at_h find vc at=$&th
   meas tran el find edge_l at=$&tl
