@@ -12,7 +12,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 .PHONY: rate test pytest generated layout signoff pending plots clean
 
 # whole circuit at the typical corner, prints the rate
-rate: $(VENV)/ready
+rate: $(VENV)/ready layout
 	signoff sim $(CONFIG) osc --corner tt
 
 # everything CI runs

@@ -7,6 +7,9 @@ worst reading is the figure. The netlist simulated has res_xhigh_po's temperatur
 coefficient restored from the card; the unrestored error is printed beside it.
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import sys
@@ -62,6 +65,28 @@ def reading_error(rate_hz, temp_c, code, design):
     return reading - temp_c
 
 
+def trim_key(header, case_text, res_corner):
+    """Name of a die's trim at 27 C: the corner's models and the netlist, not the read temperature."""
+    kept = [line for line in Path(header).read_text().splitlines()
+            if not line.startswith("*") and not line.lower().startswith(".temp")]
+    digest = hashlib.sha256("\n".join(kept + [case_text, res_corner]).encode())
+    return digest.hexdigest()[:20]
+
+
+def shared_trim(folder, key, trim):
+    """The trim at 27 C, done once a corner: the runs of the other temperatures of the same
+    corner wait on the lock and read the result instead of trimming again."""
+    folder.mkdir(parents=True, exist_ok=True)
+    result = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.is_file():
+            return json.loads(result.read_text())
+        values = trim()
+        result.write_text(json.dumps(values))
+        return values
+
+
 def trim_and_read(case, case_text, header, workdir, temp_c, res_corner, design, target):
     """Trim one die at 27 C on one count at the nominal code, then read it at temp_c."""
     paths = {}
@@ -69,11 +94,16 @@ def trim_and_read(case, case_text, header, workdir, temp_c, res_corner, design, 
         paths[temp] = workdir / f"cells_{case}_{temp:+.0f}.spice"
         paths[temp].write_text(restore_xhigh(case_text, temp, res_corner))
 
-    with Part(header, paths[datasheet.TRIM_TEMP_C], workdir, f"trim_{case}") as part:
-        built = part.rate(datasheet.TRIM_TEMP_C, NOMINAL)
-        code = trim_code(count(built), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ,
-                         datasheet.TRIM_TEMP_C, NOMINAL, design=design)
-        trimmed = part.rate(datasheet.TRIM_TEMP_C, code)
+    def trim():
+        with Part(header, paths[datasheet.TRIM_TEMP_C], workdir, f"trim_{case}") as part:
+            built = part.rate(datasheet.TRIM_TEMP_C, NOMINAL)
+            code = trim_code(count(built), datasheet.WINDOW_CYCLES, datasheet.CLOCK_HZ,
+                             datasheet.TRIM_TEMP_C, NOMINAL, design=design)
+            return {"code": code, "built": built, "trimmed": part.rate(datasheet.TRIM_TEMP_C, code)}
+
+    key = trim_key(header, case_text, res_corner)
+    trimmed_part = shared_trim(workdir.parent / "trims", key, trim)
+    code, trimmed = trimmed_part["code"], trimmed_part["trimmed"]
     read_rate = trimmed
     if temp_c != datasheet.TRIM_TEMP_C:
         with Part(header, paths[temp_c], workdir, f"read_{case}") as part:

@@ -370,3 +370,33 @@ def test_residue_rate_refuses(bad):
 def test_residue_steps():
     assert trim_error.residue_steps(500e3 * 1.0053 ** 0.3, 500e3) == pytest.approx(0.3)
     assert trim_error.residue_steps(500e3, 500e3 * 1.0053 ** 0.3) == pytest.approx(-0.3)
+
+
+# trim shared between the temperature runs of one corner
+
+def test_trim_key_ignores_read_temperature(tmp_path):
+    cold = tmp_path / "cold.spice"
+    hot = tmp_path / "hot.spice"
+    other = tmp_path / "other.spice"
+    cold.write_text("* tt temp=-40\n.include models_tt.spice\n.temp -40\n")
+    hot.write_text("* tt temp=125\n.include models_tt.spice\n.temp 125\n")
+    other.write_text("* ss temp=125\n.include models_ss.spice\n.temp 125\n")
+    assert trim_error.trim_key(cold, "X1 a b", "nom") == trim_error.trim_key(hot, "X1 a b", "nom")
+    assert trim_error.trim_key(cold, "X1 a b", "nom") != trim_error.trim_key(other, "X1 a b", "nom")
+    assert trim_error.trim_key(cold, "X1 a b", "nom") != trim_error.trim_key(cold, "X1 a c", "nom")
+    assert trim_error.trim_key(cold, "X1 a b", "nom") != trim_error.trim_key(cold, "X1 a b", "high")
+
+
+def test_shared_trim_runs_once(tmp_path):
+    calls = []
+
+    def trim():
+        calls.append(1)
+        return {"code": 61, "built": 5.1e5, "trimmed": 4.99e5}
+
+    first = trim_error.shared_trim(tmp_path / "trims", "key", trim)
+    second = trim_error.shared_trim(tmp_path / "trims", "key", trim)
+    assert first == second == {"code": 61, "built": 5.1e5, "trimmed": 4.99e5}
+    assert len(calls) == 1
+    trim_error.shared_trim(tmp_path / "trims", "another", trim)
+    assert len(calls) == 2

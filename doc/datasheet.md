@@ -1,6 +1,6 @@
 # Leytherm datasheet
 
-Leytherm is a die-temperature sensor hard macro for SKY130. Its output OUT toggles at a rate near 500 kHz at 27 °C that follows absolute temperature. A counter gates OUT over a window of bench clocks, and the count with the stored trim code gives the die temperature through the conversion below. Every figure on this page comes from ngspice on the schematic netlists with estimated wire loads; none comes from an extracted layout or from the real-number model, neither of which exists yet.
+Leytherm is a die-temperature sensor hard macro for SKY130. Its output OUT toggles at a rate near 500 kHz at 27 °C that follows absolute temperature. A counter gates OUT over a window of bench clocks, and the count with the stored trim code gives the die temperature through the conversion below. Every figure on this page comes from ngspice, on the extracted layout of the drawn core (comparator and steering) with the other blocks as schematics and estimated top-level wire loads. None comes from the real-number model, which does not exist yet.
 
 ## Operating conditions
 
@@ -22,15 +22,15 @@ Leytherm is a die-temperature sensor hard macro for SKY130. Its output OUT toggl
 
 ## Functions
 
-**PTAT core.** An error amplifier holds the emitters of a 1:8 pair of pnp_05v5 devices equal, so the trim resistor R between RTOP and the 8x emitters carries I = (kT/q)·ln 8 / R, 0.80 µA at code 64 at the typical corner. Cascoded PMOS units (two pfet_01v8_lvt w=6 l=20 in series with a w=10 l=1 cascode) copy it to the steering. A start-up branch injects current from power-up until the core conducts.
+**PTAT core.** An error amplifier holds the 1x emitter E1 and the sensed tap RSENSE equal, so the resistance R(code) from the sensed tap down to the 8x emitters carries I = (kT/q)·ln 8 / R, 0.80 µA at code 64 at the typical corner. The whole string carries the current, and the tap is only sensed, so no switch sits in the current path. Cascoded PMOS units (two pfet_01v8_lvt w=6 l=20 in series with a w=10 l=1 cascode) copy it to the steering and to the comparator's bias branch. A start diode holds the core near its working point from power-up until the amplifier takes over.
 
-**Trim resistor.** A fixed section of res_xhigh_po (about 10% of R) and res_generic_po, then a 128-tap res_generic_po string whose segments grow 0.5% a tap, so R(code) = Rmin·1.005^(127−code). A 7-to-128 decoder closes exactly one low-threshold transmission gate. The law is monotonic by construction.
+**Trim resistor.** A fixed section of res_xhigh_po (about 10% of R) and res_generic_po at the RBOT end, then a 128-tap res_generic_po string whose segments grow 0.53% a tap, so R(code) = Rmin·1.0053^(127−code). A 7-to-128 decoder closes exactly one tap switch onto its group bus and one group switch onto RSENSE. The law is monotonic by construction.
 
-**Integrator and steering.** The cascoded source charges the 2 pF MIM integrator while UP is high and the cascoded sink discharges it otherwise; the idle current goes to dump nodes held near the threshold at which it returns.
+**Integrator and steering.** The cascoded source charges the 1.2 pF MIM integrator while UP is high and the cascoded sink discharges it otherwise. The idle current goes to dump nodes that two-stage followers hold at VL (source) and VH (sink).
 
-**Comparator.** For each threshold a replica inverter is servoed to its tap (VL = VREF/3, VH = 2·VREF/3) through a long-channel feedback pair, and a main inverter of four copies of the replica's devices switches where its output equals the replica's output Vg. Native followers sit between VC, VL, VH and the inverters. A second stage compares each main output with its own Vg, and a set-reset latch gives UP.
+**Comparator.** For each threshold a replica inverter on its tap (VL = VREF/3, VH = 2·VREF/3) sets Vg through its long-channel feedback pair, and the main inverter, a copy of the replica, switches where its output equals Vg. The PMOS half of each threshold runs from a regulated local rail, and a second stage compares the main output with Vg. A set-reset latch gives UP. The comparator has its own bias branch.
 
-**Conversion.** A period is T = 2·C·ΔV/I + 4·td, with td = 3.0 ns, the comparator delay measured at tt (each half period carries twice the delay). The conversion assumes that the trim brought the part to the nominal design rate at 27 °C at its code, and carries the composite resistor curve of that code's mix of res_xhigh_po and res_generic_po from the kit's model cards (`leytherm/conversion.py`). Counts are taken over 160000 cycles of 8 MHz (20 ms).
+**Conversion.** A period is T = 2·(C·ΔV + Q)/I + 2·L. L is the comparator's lag sum (134 to 144 ns) and Q the charge beyond C·ΔV that the macro draws from VC a half period (200 to 210 fC), both fitted to the drawn macro's rates at codes 32, 64 and 96 at tt, at −40, 27 and 125 °C (`macro_lag`). The conversion assumes that the trim brought the part to the nominal design rate at 27 °C at its code, and carries the composite resistor curve of that code's mix of res_xhigh_po and res_generic_po from the kit's model cards (`leytherm/conversion.py`). Counts are taken over 160000 cycles of 8 MHz (20 ms).
 
 **Trim procedure.** One count at a known temperature with code 64 gives the code whose predicted rate is closest to the nominal design rate there (`leytherm/trim.py`). A missing or garbled count, or one that no code can reach within half a step, is refused.
 
