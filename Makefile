@@ -39,9 +39,13 @@ pytest: $(VENV)/ready
 layout: $(VENV)/ready
 	$(PYTHON) layout/leytherm_core.py --out build/layout/leytherm_core.gds
 
+# The drawn core's short run goes alongside the macro's; its log follows the macro's verdict.
 signoff: $(VENV)/ready layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); macro=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/signoff_core.log; \
+	exit $$(( macro != 0 || drawn != 0 ))
 
 # datasheet plots from the last sign-off run's logs; needs matplotlib
 plots: $(VENV)/ready

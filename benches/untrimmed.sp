@@ -7,7 +7,7 @@ Leytherm untrimmed rate at the nominal trim code, one mismatch sample
 
 * VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
-.tran 5n 16u
+.tran 5n 15u
 .control
 set num_threads=1
 save v(out) v(vdd)

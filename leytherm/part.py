@@ -15,6 +15,12 @@ STEP = "5n"
 NOMINAL_RATE_HZ = 500e3
 RATE_MARGIN = 0.85
 SETTLE_S = 1e-6
+
+# Dynamic gmin stepping can pass through res_xhigh_po's runaway region on the way to the
+# operating point (seen at tt, -40 C with the restored netlist). ngspice prints this
+# and then goes on to true gmin stepping. The rate is read after settling either way, and a
+# core left off gives no edges, which stops the run.
+GMIN_STEP_NOTE = "out of range for ^"
 # A code reached from the nominal one switches 1 us into the run. At tt, 27 C a switch
 # from code 64 to code 0 left the rate within 0.15% of its final value from 25 us on.
 SWITCH_S = 1e-6
@@ -104,7 +110,8 @@ class Part:
                      for unit, value in enumerate(self.capacitance)]
         for longer in (1, 2):
             tran = f"tran {STEP} {run_time(temp_c, longer) * 1e6:.2f}u"
-            rate = self.session.figures("\n".join(commands + [tran, RATE]), ["rate_hz"])["rate_hz"]
+            output = self.session.command("\n".join(commands + [tran, RATE]), expected=(GMIN_STEP_NOTE,))
+            rate = spice.parse_figures(output, ["rate_hz"])["rate_hz"]
             if rate > 0:
                 return rate
         raise RuntimeError(f"OUT gave fewer than six edges in {run_time(temp_c, 2) * 1e6:.1f} us at {temp_c} C, "
