@@ -134,3 +134,17 @@ The first cut's CI took 53 minutes, and the extracted core makes each whole-circ
 The startup bench at ss_cold, -40 C on the extracted core gave OUT 265% off the forced run's rate after the ramp: until about 34 us the VH threshold reset the latch at VC near 0.55 V, so the macro ran a short cycle between 0.37 and 0.55 V. The VH rail's setpoint (VPREF) stayed near 0.65 V while the gate node of its mirror (PDL, two pfet_01v8_lvt w=40 l=20, about 13 pF of gate) was pulled up with VDD during the ramp and then discharged by one IB copy, about 0.1 uA, which takes some 20 us. On the schematic the same point gave 11.1%.
 
 Smaller mirror devices at the same W/L fix the start-up but take the rail setpoint's headroom at 1.62 V. With w=10 l=5 the startup bench gave 0.26% (schematic, ss_cold, -40 C), but core_supply_sensitivity on the drawn core rose to 0.82% at ss_cold (limit 0.5%, 0.39% before). With w=20 l=10 start-up gave 0.37% and core_supply_sensitivity 1.17% at ss_cold, where the rate at 1.62 V ran 1.2% above the rate at 1.8 V. A third attempt kept the mirror and added a start-up pull-down on PDL (an nfet gated by a node that a weak pfet on VPREF pulls up against an IB copy). It passed DRC, LVS and core_supply_sensitivity (0.44% at ss_cold), but the detector only pulled up during the ramp, before IB arrived, and lost to the IB copy afterwards, so the startup bench still gave 258% at ss_cold, -40 C. The cell keeps w=40 l=20 without the pull-down, and the startup_out_rate row stays open at ss_cold. A detector whose trip tracks VDD minus the setpoint at every corner is the next step.
+
+## Error after trim
+
+Three attempts on the conversion's comparator terms, each trim_error at tt, 125 C on the extracted core with res_xhigh_po restored:
+
+1. The macro's crossing-to-edge lag sum (about 194 ns) with the schematic comparator's charge (139 fC): +10.2 C for the nominal die, 14.9 C worst. The measured ratio of the 125 C and 27 C rates was 0.94% above the conversion's.
+2. The same lag with the charge that the macro's rate at code 64 implies at each temperature (160 to 161 fC): 0.005 C for the nominal die, -5.25 C worst (core offset +3 sigma with -0.45 step of residue).
+3. Lag and charge fitted to the macro's rates at codes 32, 64 and 96 (134 to 144 ns and 200 to 210 fC, residual under 0.085%): -4.24 C worst at tt, 125 C in a single-bench run. The fit also brought trim_ladder's confirmation at tt from 2.21% to 0.25%.
+
+In the clean-clone CI run the row reads -11.89 C at ff_hot, 125 C for the nominal die, 4.21 C at ss_cold, 125 C and -4.51 C at tt, 125 C. At ff_hot the die runs 43% fast and trims to code 7, and at ss_cold to code 119, far from the codes at which the typical terms were fitted, and the lag takes a different share of the period at each corner. The core offset (274.5 uV sigma) alone moves a 125 C reading by about 2 C at 3 sigma, more than the issue's 1.45 C for a pure PTAT rate, because the lag dilutes the PTAT slope.
+
+## Trim range with the lag in the period
+
+With a 0.5% step R(0)/R(64) is 1.376, which would lower the rate 27.3% without a comparator, but the lag does not scale with R and code 0 reached only 23.1 to 24.4% below code 64 (trim_ladder at tt). The string now grows 0.53% a tap (R(0)/R(64) = 1.403): 25.2 to 26.2% down and 31.1 to 33.2% up, with a largest step of 0.48% (CI run). core_op keeps 68 mV of headroom at ss_cold with the smaller R at code 127.
