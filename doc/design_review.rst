@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits were designed, each time by reading it against the specification and the kit's model cards. Neither review simulated anything. The table keeps every fault that held for the plan: the failing case, its severity, the fix, and the run that now covers it, with what that run showed on this first transistor-level cut. A figure names its bench and corner. Every figure is on the schematic.
+The plan was reviewed twice before the circuits were designed, each time by reading it against the specification and the kit's model cards. Neither review simulated anything. The first two tables keep every fault that held for the plan: the failing case, its severity, the fix, and the run that covers it, with what that run showed on the first transistor-level cut (schematics only). The first cut was then reviewed with simulations, and the third table gives those faults with the results of this cut, on the extracted core. The runs named in the first two tables still cover their faults in this cut, and the README's results table gives their figures now. A figure names its bench and corner.
 
 First review
 ------------
@@ -98,3 +98,98 @@ Second review
      - high
      - The first comparator limits the main inverter's gain to about 0.3 by gating every M5 (L side) or M6 (H side) unit with its own output, and delay is measured on the full VC ramp.
      - ``comparator`` (whole circuit). With the main gain limited, the delay is 3 ns at tt but grows to 123 ns at ff_hot on the full ramp. Open.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as netlists and waveforms and run one bench at one corner at a time. Twelve faults held. The runs named here are from the clean-clone CI run of this cut (``signoff run`` of both configurations), on the extracted core for every whole-circuit row, unless a block bench is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 28 6 24 39
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - 10
+     - Main inverter gain near 0.3: the second stage's offset reached the input three times larger (27 mV and 45 mV sigma).
+     - high
+     - New thresholds: M5, M6 on Vg as copies of M7, M8, the replica servoed through the long-channel feedback pair, the PMOS half on a regulated local rail, the main output's travel bounded by devices the replica carries too, main gain 6 to 13.
+     - ``comparator_offset`` with 10 samples at tt, 27 C: 2.04 mV (VL) and 2.17 mV (VH) sigma against 2 mV, 1.13 and 1.51 mV with another seed. Three resizing attempts broke other comparator rows. Open.
+   * - 11
+     - The VL inverter lagged the ramp (123 ns at ff_hot) by a corner-dependent amount.
+     - high
+     - Inputs in moderate or strong inversion at the tap at every corner, no followers, and the conversion carries the typical lag.
+     - ``comparator`` at nine points: the lag share 2(tauL + tauH)/P stays within -0.235 to +0.110% of the schematic's typical curve at -40 and 125 C (met). The lag itself is 45 to 78 ns on the schematic and about 190 ns in sum on the extracted core, so the conversion carries the macro's own lag and charge (``macro_lag``).
+   * - 12
+     - Crossings followed VDD (479.2 / 483.0 / 468.6 kHz over 1.62 / 1.8 / 1.98 V).
+     - high
+     - As 10 and 11, with the rails regulated from their taps.
+     - ``comparator``: crossings move at most 0.003 mV (VL) and 0.041 mV (VH) over the supply, lag at most 1.12 ns (met). ``supply``: 0.35% (tt), 0.10% (ss_cold), 0.19% (ff_hot) against 0.5% (met).
+   * - 13
+     - The comparator was biased from the core's PBIAS with drains that swing (25 mV of PBIAS ripple).
+     - high
+     - ``comparator_bias``: one copy into a diode whose drain does not swing.
+     - ``osc`` core ripple: 0.016% on the schematic core, but 0.115 to 0.865% on the extracted core, where steering nodes reach PCAS through the wiring. Three attempts in the steering notes. Open.
+   * - 14
+     - Core loop gain 32 dB: E1 - RTOP reached 0.855 mV at 125 C.
+     - high
+     - Amplifier with unit-copy loads and a tail copied from a full bias unit, held by a replica of the input device.
+     - ``core_op``: E1 - RSENSE at most 20.1 uV at the nine points (met). ``core_loop``: 39.5 deg at ss_cold, 125 C and 44.5 deg at ss_cold, -40 C against 45 (open); a gate capacitor on E1 that met the row on the loop bench made the whole circuit oscillate and was removed.
+   * - 15
+     - Tap switches in the current path lost 24% of the string current at 125 C.
+     - high
+     - Kelvin tap: the whole string carries the current, one pfet tap switch onto a group bus and one group switch onto RSENSE, dummy junctions removed.
+     - ``resistor``: 0.041 to 0.047% lost at 125 C against 0.05% (met), closed switch 0.009% of R, resistor against the card within 0.011%. ``core_op``: 68 mV of headroom at ss_cold (met).
+   * - 16
+     - trim_ladder accepted a false solution at ff_hot.
+     - high
+     - The ladder comes from the resistor network with a nodeset on every string node, and any node outside 0 to VDD stops the bench.
+     - ``trim_ladder`` gives all 128 codes at every corner: largest step 0.48%, range +31.1 to +33.2% and -25.2 to -26.2% (met, after the string went to 0.53% a tap).
+   * - 17
+     - The start-up figure sampled ripple and its reference was not shown settled.
+     - high
+     - Averages over whole OUT periods and a reference from a checked operating point.
+     - ``startup``: 0.05 to 0.49% at five of six points; at tt, -40 C the reference operating point fails its own check (2.2 mV off balance), and OUT misses the forced rate by 258% at ss_cold, -40 C because the VH setpoint starts late. Open.
+   * - 18
+     - Rates were read while the loops still drifted.
+     - medium
+     - Periods 2 to 6 after the first settle, a 5 ns step, and the scatter printed.
+     - ``osc`` and ``supply`` print the period spread: 0.1 to 0.55% between single periods with a 5 ns step; rates average four periods.
+   * - 19
+     - The comparator bench mixed offset and delay.
+     - high
+     - Slow ramps for the DC crossing and the real ramp for the lag, at -40, 27 and 125 C on every corner.
+     - ``comparator`` and ``comparator_offset``: crossings within -0.57 to -0.01 mV of the taps (met), lag and charge rows as in 11.
+   * - 20
+     - CI took 60 minutes.
+     - medium
+     - Trim once a corner, ladder from the resistor network, transients sized to six periods, both configurations side by side.
+     - The first clean-clone run of this cut took 45 minutes, because the extracted core is slower to simulate; see the README for the run after the trim sharing. Open while over 30 minutes.
+   * - 21
+     - The source's dump node was set by the dump switch.
+     - high
+     - Two-stage followers hold the source's dump at VL and the sink's at VH.
+     - ``steering``: dumps within about 7 mV of their taps at nine points. ``flip``: PO and NO 44 to 83 mV from VC at the flips, because VC overshoots by slope times lag on the extracted core. Follower offsets that met the row failed the drawn core's supply row. Open.
+
+Cases of the second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 94
+
+   * - Case
+     - Run and result in this cut
+   * - 1
+     - ``trim_error`` injects plus and minus 3 sigma (274.5 uV) of core amplifier offset on XMAN, trims each case and reports the worst: the offset alone moves a 125 C reading by about 2 C.
+   * - 2
+     - The conversion carries 2(C dV + Q)/I + 2L with the macro's lag and charge over temperature (``macro_lag``), and ``tests/test_conversion.py`` checks the law and the fit.
+   * - 3
+     - ``startup`` compares with a forced run from a checked operating point and checks OUT's rate; open at ss_cold, -40 C and tt, -40 C as in 17.
+   * - 4
+     - ``trim_error`` derives the plus and minus 0.45 step residue cases from each trimmed rate.
+   * - 5
+     - The lag is measured on the real ramp and judged by its share of the period; the 5 ns delay rows stay open at 45 to 78 ns on the schematic blocks.

@@ -17,7 +17,45 @@ The analog blocks are transistors and kit devices, the core that holds the compa
 
 ## Results
 
-RESULTS
+Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) RUNNAME. Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
+
+| Row (specification) | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| rate_typical, osc.freq_khz | 475 to 525 kHz | 499.08 | | | met |
+| rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.830 | 1.101 | met |
+| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | TTERR | 4.21 | -11.89 | open |
+| untrimmed_spread, sigma of 30 samples | 4 C | 3.95 | | | met |
+| trim_step | 0.6% | 0.474 | 0.483 | 0.466 | met |
+| trim_range_up / trim_range_down | 25% each | 32.1 / 25.7 | 33.2 / 26.2 | 31.1 / 25.2 | met |
+| supply_sensitivity | 0.5% | 0.353 | 0.098 | 0.193 | met |
+| ptat_startup, -40 and 125 C | 1% | no value, 0.076 | 0.49, 0.38 | 0.053, 0.055 | open |
+| power | 36 uW | 30.34 | | | met |
+| replica_loop_stability, L and H | 45 deg | 56.96 worst of all corners | | | met |
+| core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.391 | 0.385 | 0.219 | met |
+| model and counter rows | | not built | | | open |
+
+Project rows from the plan and its reviews (worst over the row's temperatures):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_headroom, core_supply, core_amp_error | 50 mV, 0.2%, 50 uV | 94.8 mV, 0.006%, 12.5 uV | 68.2 mV, 0.009%, 20.1 uV | met at every corner |
+| core_loop_stability, -40 / 125 C | 45 deg | 49.7 / 46.2 | 44.5 / 39.5 (open) | 53.3 / 50.0 |
+| core_startup_settle, -40 / 125 C | 1% | 0.25 / 1.12 (open) | 7.45 / 2.18 (open) | 0.52 / 0.05 |
+| trim_switch_leakage, trim_switch_share | 0.05%, 0.15% | 0.041%, 0.003% | 0.045%, 0.009% | 0.047%, 0.003% |
+| comparator_offset_low / high, sigma of 10 | 2 mV | 2.04 / 2.17 (open) | | |
+| comparator_crossing_low / high | ±1 mV | met, -0.57 mV worst | | |
+| comparator_lag_share, -40 and 125 C | ±0.25% | met, -0.235 to +0.110% | | |
+| comparator_lag_supply, crossing supply L / H | 3 ns, 0.3 mV | met, 1.12 ns, 0.003 / 0.041 mV worst | | |
+| comparator_charge, comparator_current | ±2 fC, 14 uA | met, 1.16 fC worst, 8.15 uA | | |
+| comparator_delay_low / high | 0 to 5 ns | 57.8 to 77.7 / 44.9 to 55.7 ns over the corners (open) | | |
+| comparator_kick_low / high | 1 mV | 0.011 / 0.20 | 0.019 / 0.58 | 1.19 (open) / 0.31 |
+| core_ripple | 0.1% | 0.138 (open) | 0.865 (open) | 0.115 (open) |
+| dump_source_flip / dump_sink_flip, -40 and 125 C | 20 mV | 44.2, 61.3 / 43.9, 73.0 | 45.7, 62.5 / 66.1, 83.3 | 44.9, 63.0 / 43.8, 79.4 |
+| trim_ladder_confirmation | 0.25% | 0.246 | 0.70 (open) | 0.31 (open) |
+
+The drawn core, `leytherm_core` (comparator and steering), is DRC-clean in the KLayout deck and in Magic, matches its schematic in netgen LVS, and measures 39719 um2 (`leytherm_core.area_um2`). The two planted faults are caught: a replica device drawn wider (`tests/faults/replica_mismatch.patch`) fails comparator_crossing_high (-29.2 mV at ff_hot), and replica drain contacts left out of the drawing (`tests/faults/replica_drain_contact.patch`) fail LVS.
+
+![leytherm_core](doc/leytherm_core.png)
 
 ## Running it
 

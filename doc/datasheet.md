@@ -36,28 +36,26 @@ Leytherm is a die-temperature sensor hard macro for SKY130. Its output OUT toggl
 
 ## Characteristics
 
-Source of every figure: the `signoff run signoff/leytherm.toml` of this cut, schematic netlists with estimated wire loads, unless a row names a single-bench run (`signoff sim signoff/leytherm.toml BENCH --corner C`). Nothing here comes from the model or an extracted layout.
+Source of every figure: the clean-clone CI run of this cut (`signoff run` of both configurations), with the drawn core extracted, unless a row names another run.
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Output rate | tt, 1.8 V, 27 C, code 64 | 485.6 kHz | 475 to 525 kHz | osc |
-| Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.971 / 0.794 / 1.056 | 0.7 to 1.4 | osc |
-| Error after one trim at 27 C | worst of -40, 27, 125 C and three trim residues | -55.1 C (tt), -83.8 C (ss_cold), -36.6 C (ff_hot) | ±4 C | trim_error |
-| Error after trim at -40 and 27 C only | all corners | within -5.6 to +2.4 C | | trim_error |
-| Untrimmed reading sigma | tt, 29 of 30 mismatch samples | 76.6 C | 4 C | untrimmed |
-| Largest trim step | ss_cold, 27 C | 0.49% | 0.6% | trim_ladder, single-bench run |
-| Trim range up / down from code 64 | ss_cold, 27 C | +36.0% / -26.9% | 25% each | trim_ladder, single-bench run |
-| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C | 3.4% / 6.3% / 3.6% | 0.5% | supply |
-| Start-up: PTAT current off its final value 20 us after a 10 us ramp | tt / ss_cold, -40 and 125 C | 1.22, 1.21% / 1.69, 5.12% | 1% | startup, single-bench runs |
-| Power from VDD and VREF | tt, 1.8 V, 27 C | 30.0 uW | 36 uW | power |
-| Replica loop phase margin | every corner, VL and VH | 81.9 to 83.4 deg | 45 deg | replica_loop |
-| Core loop phase margin | every corner, -40 and 125 C | 50.8 to 65.3 deg | | core_loop |
-| Core current | tt, code 64 | 0.80 uA | | core_op, single-bench run |
-| Core current change over VDD | tt / ss_cold / ff_hot | 0.028% / 0.058% / 0.079% | | core_op |
-| Comparator delay, VL / VH | tt / ss_cold / ff_hot | 3.0 / 3.1, 28.8 / 55.1, 123 / -10.4 ns | | comparator |
-| Closed tap switch, share of R | worst, -40 to 125 C | 0.134% (ss_cold) | | resistor |
-| Typical delay in the conversion | | 3.0 ns | | comparator at tt |
-
+| Output rate | tt, 1.8 V, 27 C, code 64 | 499.1 kHz | 475 to 525 kHz | osc |
+| Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.998 / 0.830 / 1.101 | 0.7 to 1.4 | osc |
+| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 4.21 C (ss_cold), -11.89 C (ff_hot), -4.51 C (tt, 125 C) | ±4 C | trim_error |
+| Untrimmed reading sigma | tt, 30 mismatch samples | 3.95 C | 4 C | untrimmed |
+| Largest trim step | 27 C, every corner | 0.483% | 0.6% | trim_ladder |
+| Trim range up / down from code 64 | 27 C, worst corner | +31.1% / -25.2% | 25% each | trim_ladder |
+| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C | 0.35% / 0.10% / 0.19% | 0.5% | supply |
+| Start-up: PTAT current off its final value 20 us after a 10 us ramp | five of six points, -40 and 125 C | 0.05 to 0.49% | 1% | startup |
+| Power from VDD and VREF | tt, 1.8 V, 27 C | 30.3 uW | 36 uW | power |
+| Replica loop phase margin | every corner, VL and VH | 56.96 deg or more | 45 deg | replica_loop |
+| Core loop phase margin | every corner, -40 and 125 C | 39.5 deg (ss_cold, 125 C) to 53.3 deg | | core_loop |
+| Core current | tt, code 64 | 0.80 uA | | core_op |
+| Comparator current | tt, 27 C | 8.15 uA | | comparator |
+| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 134.4 / 141.9 / 144.3 ns, 209.6 / 201.4 / 200.1 fC | | macro_lag, single-bench run |
+| Current lost by the open tap switches | 125 C, worst corner | 0.047% | | resistor |
+| Drawn core area | leytherm_core | 39719 um2 | | signoff/leytherm_core.toml |
 
 ## Curves
 
@@ -65,13 +63,11 @@ Source of every figure: the `signoff run signoff/leytherm.toml` of this cut, sch
 
 ![Error after trim](trim_error.png)
 
-Both plots are drawn by `doc/plots.py`: the error curve from the sign-off run of this cut, the trim law from a single-bench trim_ladder run at ss_cold (the sign-off run gave no ladder at tt and ff_hot).
+Both plots are drawn by `doc/plots.py` from a sign-off run's logs. They still show the first transistor cut (schematics, the 0.5% ladder and the first comparator) and have not been redrawn for this cut.
 
 ## Known limitations
 
-- Readings at 125 C are tens of degrees low at every corner. The rate at 125 C falls about 12% short of what the conversion expects, and the comparator's delay grows to 123 ns at ff_hot, so the delay term is the main suspect.
-- The comparator's threshold offset (27 mV and 45 mV sigma) and its crossings' supply dependence (15 and 23 mV) keep the untrimmed spread and the supply row far from their limits.
-- The open tap switches leak a quarter of the string current at 125 C. The core cancels most of it with matched dummy junctions (0.54% of current left at ff_hot).
-- Whole-circuit transients at a 10 ns maximum step scatter by a few tenths of a percent from period to period, and a 2 ns step was needed for a smooth period in a study at tt. Trim results carry that scatter, about ±1 C.
-- ngspice drops res_xhigh_po's temperature coefficient; trim_error restores it in the netlist it simulates, and the other benches run without it.
-
+- Readings after trim miss ±4 C at 125 C at ff_hot (-11.9 C) and slightly at ss_cold and tt, and the comparator's lag takes about 14% of the period, which dilutes the PTAT slope. The conversion carries the lag and charge fitted at tt.
+- After power-up at ss_cold, -40 C, OUT runs a short cycle for about 30 us while the VH rail's setpoint comes up.
+- The core current ripples 0.12 to 0.87% at the flips on the drawn core, and the dump nodes sit 44 to 83 mV from VC at the flips.
+- ngspice drops res_xhigh_po's temperature coefficient. trim_error and macro_lag restore it in the netlist they simulate; the other benches run without it.

@@ -69,3 +69,7 @@ At code 0 the whole circuit's operating point lands on a point with the core nea
 ### Log garbled by ngspice notes
 
 The first ladder deck joined stderr to stdout, and ngspice's "Starting dynamic gmin stepping" notes landed inside printed node lines (40 of the 128 points went through gmin stepping). The bench now keeps stderr apart, and it refuses a log in which the points print different node sets.
+
+## After the fixes
+
+The two open rows above were closed later. The string now grows 0.53% a tap, and the conversion carries a lag and charge fitted to the macro's rates at codes 32, 64 and 96 (Design notes, Error after trim and Trim range with the lag in the period). In the clean-clone CI run: largest step 0.474 / 0.483 / 0.466%, range up 32.1 / 33.2 / 31.1%, range down 25.7 / 26.2 / 25.2%, and confirmation 0.246 / 0.70 / 0.31% at tt / ss_cold / ff_hot. The confirmation stays open at ss_cold and ff_hot.

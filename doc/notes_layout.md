@@ -43,7 +43,7 @@ A series stack (two L = 20 halves of a unit) can share a strip with its neighbou
 | Row on the extracted layout | `PASS  spec         2 of 2 items passed`, 0.327% worst (ss_cold) |
 | Layout fault (replica drain contacts left out) | `PASS  faults       1 of 1 items passed`, caught by lvs |
 | Verdict | `SIGNOFF PASS leytherm_core` |
-| Area, leytherm_core.area_um2 | 37737 um2 |
+| Area, leytherm_core.area_um2 | 37737 um2 (39719 um2 after the later placement changes, clean-clone CI run of this cut) |
 
 core_supply_sensitivity (core_supply.freq_change_pct, at most 0.5%), 27 C, rate over six periods after two settled:
 
