@@ -17,13 +17,13 @@ The analog blocks are transistors and kit devices, the core that holds the compa
 
 ## Results
 
-Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) RUNNAME. Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
+Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit db6da21 (the figures of the later commits' code are the same; only documents changed). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | rate_typical, osc.freq_khz | 475 to 525 kHz | 499.08 | | | met |
 | rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.830 | 1.101 | met |
-| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | TTERR | 4.21 | -11.89 | open |
+| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | -4.51 | 4.21 | -11.89 | open |
 | untrimmed_spread, sigma of 30 samples | 4 C | 3.95 | | | met |
 | trim_step | 0.6% | 0.474 | 0.483 | 0.466 | met |
 | trim_range_up / trim_range_down | 25% each | 32.1 / 25.7 | 33.2 / 26.2 | 31.1 / 25.2 | met |
@@ -69,7 +69,29 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 
 `.ci/run` installs the Debian packages it needs when they are missing and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
 
-WALLTIMES
+Wall time of each bench in that run, in minutes: the longest single run and the sum over its runs. Up to eight runs and both configurations share the machine, so a run alone is faster. The whole `.ci/run` took 34.8 minutes on 8 cores (the macro's spec check 34.4 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list.
+
+| Bench | Runs | Longest | Sum |
+|---|---|---|---|
+| comparator | 12 | 0.6 | 5.6 |
+| comparator_offset | 13 | 0.1 | 0.8 |
+| core_loop | 6 | 0.6 | 2.1 |
+| core_op | 12 | 0.5 | 3.3 |
+| core_startup | 6 | 2.1 | 11.0 |
+| flip | 6 | 3.0 | 14.7 |
+| osc | 3 | 3.1 | 8.6 |
+| power | 1 | 2.3 | 2.3 |
+| replica_loop | 3 | 0.1 | 0.1 |
+| resistor | 3 | 0.5 | 1.5 |
+| startup | 6 | 5.9 | 26.5 |
+| supply (at each corner's own temperature for the kick rows and at 27 C for supply_sensitivity) | 6 | 6.2 | 31.1 |
+| trim_error | 9 | 12.6 | 91.0 |
+| trim_ladder | 3 | 12.5 | 34.4 |
+| trim_switch | 3 | 0.1 | 0.3 |
+| untrimmed | 30 | 2.1 | 39.6 |
+| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 9.2 for the whole check |
+
+macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 4 minutes).
 
 ## Blocks
 
