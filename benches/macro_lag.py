@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import datasheet, spice  # noqa: E402
 from leytherm.conversion import fit_lag_charge  # noqa: E402
 from leytherm.part import NOMINAL, Part  # noqa: E402
-from leytherm.resistors import restore_xhigh  # noqa: E402
+from leytherm.resistors import res_corner, restore_xhigh  # noqa: E402
 
 CODES = (32, NOMINAL, 96)
 
@@ -18,10 +18,9 @@ CODES = (32, NOMINAL, 96)
 def main():
     header, netlist, workdir = spice.signoff_environment()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    res_corner = os.environ.get("SIGNOFF_RES", "nom") or "nom"
-    res_corner = {"typ": "nom", "typical": "nom"}.get(res_corner, res_corner)
+    corner = res_corner(os.environ.get("SIGNOFF_RES"), header.read_text())
     restored = workdir / "cells_restored.spice"
-    restored.write_text(restore_xhigh(netlist.read_text(), temp_c, res_corner))
+    restored.write_text(restore_xhigh(netlist.read_text(), temp_c, corner))
 
     rates = {}
     with Part(header, restored, workdir, "lag") as part:

@@ -20,7 +20,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import datasheet, spice  # noqa: E402
 from leytherm.conversion import check_number, design_rate, temperature_from_count  # noqa: E402
 from leytherm.part import NOMINAL, Part  # noqa: E402
-from leytherm.resistors import restore_xhigh  # noqa: E402
+from leytherm.resistors import res_corner, restore_xhigh  # noqa: E402
 from leytherm.trim import trim_code  # noqa: E402
 
 RESIDUE_STEPS = 0.45
@@ -65,11 +65,11 @@ def reading_error(rate_hz, temp_c, code, design):
     return reading - temp_c
 
 
-def trim_key(header, case_text, res_corner):
+def trim_key(header, case_text, corner):
     """Name of a die's trim at 27 C: the corner's models and the netlist, not the read temperature."""
     kept = [line for line in Path(header).read_text().splitlines()
             if not line.startswith("*") and not line.lower().startswith(".temp")]
-    digest = hashlib.sha256("\n".join(kept + [case_text, res_corner]).encode())
+    digest = hashlib.sha256("\n".join(kept + [case_text, corner]).encode())
     return digest.hexdigest()[:20]
 
 
@@ -87,12 +87,12 @@ def shared_trim(folder, key, trim):
         return values
 
 
-def trim_and_read(case, case_text, header, workdir, temp_c, res_corner, design, target):
+def trim_and_read(case, case_text, header, workdir, temp_c, corner, design, target):
     """Trim one die at 27 C on one count at the nominal code, then read it at temp_c."""
     paths = {}
     for temp in sorted({datasheet.TRIM_TEMP_C, temp_c}):
         paths[temp] = workdir / f"cells_{case}_{temp:+.0f}.spice"
-        paths[temp].write_text(restore_xhigh(case_text, temp, res_corner))
+        paths[temp].write_text(restore_xhigh(case_text, temp, corner))
 
     def trim():
         with Part(header, paths[datasheet.TRIM_TEMP_C], workdir, f"trim_{case}") as part:
@@ -101,7 +101,7 @@ def trim_and_read(case, case_text, header, workdir, temp_c, res_corner, design, 
                              datasheet.TRIM_TEMP_C, NOMINAL, design=design)
             return {"code": code, "built": built, "trimmed": part.rate(datasheet.TRIM_TEMP_C, code)}
 
-    key = trim_key(header, case_text, res_corner)
+    key = trim_key(header, case_text, corner)
     trimmed_part = shared_trim(workdir.parent / "trims", key, trim)
     code, trimmed = trimmed_part["code"], trimmed_part["trimmed"]
     read_rate = trimmed
@@ -119,8 +119,7 @@ def trim_and_read(case, case_text, header, workdir, temp_c, res_corner, design, 
 def main():
     header, netlist, workdir = spice.signoff_environment()
     temp_c = float(os.environ["SIGNOFF_TEMP"])
-    res_corner = os.environ.get("SIGNOFF_RES", "nom") or "nom"
-    res_corner = {"typ": "nom", "typical": "nom"}.get(res_corner, res_corner)
+    corner = res_corner(os.environ.get("SIGNOFF_RES"), header.read_text())
     design = datasheet.design()
     target = design_rate(datasheet.TRIM_TEMP_C, design)
     text = netlist.read_text()
@@ -131,7 +130,7 @@ def main():
         jobs = {}
         for case, volts in offsets.items():
             case_text = text if volts == 0 else spice.inject_offset(text, OFFSET_SUBCKT, OFFSET_DEVICE, volts)
-            jobs[case] = pool.submit(trim_and_read, case, case_text, header, workdir, temp_c, res_corner,
+            jobs[case] = pool.submit(trim_and_read, case, case_text, header, workdir, temp_c, corner,
                                      design, target)
         results = {case: job.result() for case, job in jobs.items()}
 
