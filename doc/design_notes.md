@@ -148,3 +148,15 @@ In the clean-clone CI run the row reads -11.89 C at ff_hot, 125 C for the nomina
 ## Trim range with the lag in the period
 
 With a 0.5% step R(0)/R(64) is 1.376, which would lower the rate 27.3% without a comparator, but the lag does not scale with R and code 0 reached only 23.1 to 24.4% below code 64 (trim_ladder at tt). The string now grows 0.53% a tap (R(0)/R(64) = 1.403): 25.2 to 26.2% down and 31.1 to 33.2% up, with a largest step of 0.48% (CI run). core_op keeps 68 mV of headroom at ss_cold with the smaller R at code 127.
+
+## Operating points on the restored netlist
+
+With res_xhigh_po restored at -40 C, trim_error's read at tt stopped on ngspice's "out of range for ^" from an extracted xhigh resistor's body during dynamic gmin stepping, although true gmin stepping then reached the right point (410.5 kHz, against 410.0 kHz from macro_lag). The whole-circuit session now accepts that one note, and a core left off still gives no OUT edges and stops the run.
+
+## Start-up reference at tt, -40 C
+
+In the CI run the startup bench's reference operating point at tt, -40 C sat 2.2 mV off amplifier balance (string 59.07 mV), over the bench's own 1 mV check, so ptat_startup and startup_out_rate get no value there. The harness's core nodesets are 27 C values, and a nodeset that follows the temperature is the first thing to try. Not yet worked on.
+
+## Flip probes on the extracted core
+
+The flip bench's probes xcore.xsteering.po and xcore.xsteering.no did not exist in the extracted netlist, which names those nets xsteering_po and xsteering_no, so the bench stopped with "no such vector". It now probes the extracted names and runs only on the drawn core.
