@@ -102,12 +102,17 @@ class Part:
         values = self.session.figures("\n".join(lines), names)
         self.capacitance = [values[name] for name in names]
 
-    def rate(self, temp_c, code, scale=1.0):
-        """OUT rate in Hz over periods 2 to 6 after the operating point, with VC mid-window."""
+    def settings(self, temp_c, code, scale):
+        """Control lines that set the temperature, the trim code and the integrator scale."""
         commands = [f"option temp={temp_c}"]
         commands += [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(code))]
         commands += [f"alter c.xleytherm.xint.xc{unit}.c1 = {value * scale:.6e}"
                      for unit, value in enumerate(self.capacitance)]
+        return commands
+
+    def rate(self, temp_c, code, scale=1.0):
+        """OUT rate in Hz over periods 2 to 6 after the operating point, with VC mid-window."""
+        commands = self.settings(temp_c, code, scale)
         for longer in (1, 2):
             tran = f"tran {STEP} {run_time(temp_c, longer) * 1e6:.2f}u"
             output = self.session.command("\n".join(commands + [tran, RATE]), expected=(GMIN_STEP_NOTE,))
@@ -137,10 +142,7 @@ class Part:
         We use this where the code's own operating point is not found (code 0 lands on
         a point with the core off, which then runs near 1.4 MHz at tt).
         """
-        commands = [f"option temp={temp_c}"]
-        commands += [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(NOMINAL))]
-        commands += [f"alter c.xleytherm.xint.xc{unit}.c1 = {value * scale:.6e}"
-                     for unit, value in enumerate(self.capacitance)]
+        commands = self.settings(temp_c, NOMINAL, scale)
         rate_lines = RATE_TEMPLATE.format(first=1, last=5, delay=f"{SWITCHED_SETTLE_S:.3e}")
         for longer in (1, 2):
             stop = SWITCHED_SETTLE_S + run_time(temp_c, longer)
