@@ -127,7 +127,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - Crossings followed VDD (479.2 / 483.0 / 468.6 kHz over 1.62 / 1.8 / 1.98 V).
      - high
      - As 10 and 11, with the rails regulated from their taps.
-     - ``comparator``: crossings move at most 0.003 mV (VL) and 0.041 mV (VH) over the supply, lag at most 1.12 ns (met). ``supply``: 0.35% (tt), 0.10% (ss_cold), 0.19% (ff_hot) against 0.5% (met).
+     - ``comparator``: crossings move at most 0.003 mV (VL) and 0.041 mV (VH) over the supply, lag at most 1.12 ns (met). ``supply`` reads 0.35% (tt), 0.10% (ss_cold) and 0.19% (ff_hot) with trapezoidal integration at the default reltol and a 5 ns step, about 0.3% low. On converged numerics the row fails at tt and ff_hot. Open.
    * - 13
      - The comparator was biased from the core's PBIAS with drains that swing (25 mV of PBIAS ripple).
      - high
@@ -137,7 +137,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - Core loop gain 32 dB: E1 - RTOP reached 0.855 mV at 125 C.
      - high
      - Amplifier with unit-copy loads and a tail copied from a full bias unit, held by a replica of the input device.
-     - ``core_op``: E1 - RSENSE at most 20.1 uV at the nine points (met). ``core_loop``: 39.5 deg at ss_cold, 125 C and 44.5 deg at ss_cold, -40 C against 45 (open); a gate capacitor on E1 that met the row on the loop bench made the whole circuit oscillate and was removed.
+     - ``core_op``: E1 - RSENSE at most 20.1 uV at the nine points (met). ``core_loop``: 39.5 deg at ss_cold, 125 C and 44.5 deg at ss_cold, -40 C against 45 (open), with eight unit copies on PBIAS, about twice the macro's own load, which overstates the margin; a gate capacitor on E1 that met the row on the loop bench made the whole circuit oscillate and was removed.
    * - 15
      - Tap switches in the current path lost 24% of the string current at 125 C.
      - high
@@ -152,7 +152,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - The start-up figure sampled ripple and its reference was not shown settled.
      - high
      - Averages over whole OUT periods and a reference from a checked operating point.
-     - ``startup``: 0.05 to 0.49% at five of six points; at tt, -40 C the reference operating point fails its own check (2.2 mV off balance), and OUT misses the forced rate by 258% at ss_cold, -40 C because the VH setpoint starts late. Open.
+     - ``startup`` fails at ss_cold at -40 and 125 C (core-only start-up 7.45% and 2.18%), where its four-period average from 30 us is not the current at 20 us; at tt, -40 C the reference operating point fails its own check (2.2 mV off balance), and OUT misses the forced rate by 258% at ss_cold, -40 C because the VH setpoint starts late. Open.
    * - 18
      - Rates were read while the loops still drifted.
      - medium

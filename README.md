@@ -24,22 +24,29 @@ Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 co
 | rate_typical, osc.freq_khz | 475 to 525 kHz | 499.08 | | | met |
 | rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.830 | 1.101 | met |
 | error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | -4.51 | 4.21 | -11.89 | open |
-| untrimmed_spread, sigma of 30 samples | 4 C | 3.95 | | | met |
+| untrimmed_spread, sigma of 30 samples | 4 C | fails on the schematic (see the notes below) | | | open |
 | trim_step | 0.6% | 0.474 | 0.483 | 0.466 | met |
 | trim_range_up / trim_range_down | 25% each | 32.1 / 25.7 | 33.2 / 26.2 | 31.1 / 25.2 | met |
-| supply_sensitivity | 0.5% | 0.353 | 0.098 | 0.193 | met |
-| ptat_startup, -40 and 125 C | 1% | no value, 0.076 | 0.49, 0.38 | 0.053, 0.055 | open |
+| supply_sensitivity | 0.5% | fails (see the notes below) | 0.098 | fails (see the notes below) | open |
+| ptat_startup, -40 and 125 C | 1% | no value, 0.076 | fails (see the notes below) | 0.053, 0.055 | open |
 | power | 36 uW | 30.34 | | | met |
 | replica_loop_stability, L and H | 45 deg | 56.96 worst of all corners | | | met |
 | core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.391 | 0.385 | 0.219 | met |
 | model and counter rows | | not built | | | open |
+
+Four rows need more words than the table holds:
+
+- supply_sensitivity fails at tt and ff_hot on converged numerics. The supply bench integrates trapezoidally at the default reltol with a 5 ns step, which reads about 0.3% low, so 0.353 / 0.098 / 0.193% are figures of that integration and not of the circuit.
+- untrimmed_spread fails on the schematic, which the row names. The 3.95 C is one draw of 30 samples on the extracted core, which is what the untrimmed bench runs now.
+- ptat_startup fails at ss_cold at -40 and 125 C, where the core-only start-up is 7.45% and 2.18% off (core_startup_settle). The startup bench averages the current over four whole periods from 30 us, which at ss_cold run to about 43 us, so its 0.49% and 0.38% there are not the current 20 us after the ramp. At tt, -40 C it gives no value.
+- core_loop_stability is not measured on the macro's own PBIAS load. The core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it. On the macro's own load the row fails at ss_cold and at tt, 27 C.
 
 Project rows from the plan and its reviews (worst over the row's temperatures):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | core_headroom, core_supply, core_amp_error | 50 mV, 0.2%, 50 uV | 94.8 mV, 0.006%, 12.5 uV | 68.2 mV, 0.009%, 20.1 uV | met at every corner |
-| core_loop_stability, -40 / 125 C | 45 deg | 49.7 / 46.2 | 44.5 / 39.5 (open) | 53.3 / 50.0 |
+| core_loop_stability, -40 / 125 C | 45 deg | not measured on the macro's own load (see above) | | |
 | core_startup_settle, -40 / 125 C | 1% | 0.25 / 1.12 (open) | 7.45 / 2.18 (open) | 0.52 / 0.05 |
 | trim_switch_leakage, trim_switch_share | 0.05%, 0.15% | 0.041%, 0.003% | 0.045%, 0.009% | 0.047%, 0.003% |
 | comparator_offset_low / high, sigma of 10 | 2 mV | 2.04 / 2.17 (open) | | |

@@ -43,14 +43,14 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Output rate | tt, 1.8 V, 27 C, code 64 | 499.1 kHz | 475 to 525 kHz | osc |
 | Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.998 / 0.830 / 1.101 | 0.7 to 1.4 | osc |
 | Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 4.21 C (ss_cold), -11.89 C (ff_hot), -4.51 C (tt, 125 C) | ±4 C | trim_error |
-| Untrimmed reading sigma | tt, 30 mismatch samples | 3.95 C | 4 C | untrimmed |
+| Untrimmed reading sigma | tt, 30 mismatch samples | fails on the schematic, which the specification names; 3.95 C is one draw of 30 on the extracted core | 4 C | untrimmed |
 | Largest trim step | 27 C, every corner | 0.483% | 0.6% | trim_ladder |
 | Trim range up / down from code 64 | 27 C, worst corner | +31.1% / -25.2% | 25% each | trim_ladder |
-| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C | 0.35% / 0.10% / 0.19% | 0.5% | supply |
-| Start-up: PTAT current off its final value 20 us after a 10 us ramp | five of six points, -40 and 125 C | 0.05 to 0.49% | 1% | startup |
+| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C | fails at tt and ff_hot on converged numerics; 0.35% / 0.10% / 0.19% are figures of the bench's trapezoidal integration at the default reltol with a 5 ns step, which reads about 0.3% low | 0.5% | supply |
+| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold at both temperatures (core-only start-up 7.45% and 2.18%); the startup bench's four-period average from 30 us is not the current at 20 us; no value at tt, -40 C | 1% | startup, core_startup |
 | Power from VDD and VREF | tt, 1.8 V, 27 C | 30.3 uW | 36 uW | power |
 | Replica loop phase margin | every corner, VL and VH | 56.96 deg or more | 45 deg | replica_loop |
-| Core loop phase margin | every corner, -40 and 125 C | 39.5 deg (ss_cold, 125 C) to 53.3 deg | | core_loop |
+| Core loop phase margin | every corner, -40 and 125 C | not measured on the macro's own PBIAS load; the core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it | | core_loop |
 | Core current | tt, code 64 | 0.80 uA | | core_op |
 | Comparator current | tt, 27 C | 8.15 uA | | comparator |
 | Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 134.4 / 141.9 / 144.3 ns, 209.6 / 201.4 / 200.1 fC | | macro_lag, single-bench run |

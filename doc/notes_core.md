@@ -39,7 +39,7 @@ core_op (codes 64, 127 and 0 at the point's supply, code 64 also at 1.62, 1.80 a
 
 startup_na misses its 50 nA at ff, 125 C by 0.3 nA: the weak SXA pull-up takes 36 nA there and the comparator tail 14 nA. A 1% comparator tail would bring it to about 45 nA, but the start-up runs below were made with 1.5%.
 
-core_loop, phase margin in degrees at codes 64, 127 and 0 (unity gain 45 to 72 kHz, loop gain at 10 Hz 31 to 33 dB):
+core_loop, phase margin in degrees at codes 64, 127 and 0 (unity gain 45 to 72 kHz, loop gain at 10 Hz 31 to 33 dB). The bench loads PBIAS with eight unit copies, about twice the macro's own load of about four units, so these margins are higher than the macro's:
 
 | Point | code 64 | code 127 | code 0 |
 |---|---|---|---|
