@@ -27,6 +27,7 @@ core_loop = load_bench("core_loop")
 trim_ladder = load_bench("trim_ladder")
 resistor = load_bench("resistor")
 trim_error = load_bench("trim_error")
+supply = load_bench("supply")
 
 OPEN_LOOP_CORE = (CASES / "open_loop_core.spice").read_text()
 SYNTHETIC_TRIM = (CASES / "synthetic_trim_resistor.spice").read_text()
@@ -400,3 +401,56 @@ def test_shared_trim_runs_once(tmp_path):
     assert len(calls) == 1
     trim_error.shared_trim(tmp_path / "trims", "another", trim)
     assert len(calls) == 2
+
+
+# supply: rate change over VDD and the window's drift
+
+def test_supply_change_known_answer():
+    # 1% between the ends over the nominal rate, the nominal in the middle
+    assert supply.change_pct({1.62: 495e3, 1.80: 500e3, 1.98: 500e3}) == pytest.approx(1.0)
+    assert supply.change_pct({1.62: 500e3, 1.80: 500e3, 1.98: 500e3}) == 0.0
+
+
+def test_supply_change_takes_both_ends_in_either_order():
+    rising = supply.change_pct({1.62: 498e3, 1.80: 500e3, 1.98: 503e3})
+    falling = supply.change_pct({1.62: 503e3, 1.80: 500e3, 1.98: 498e3})
+    assert rising == falling == pytest.approx(1.0)
+    # a worst that sits at the nominal supply counts too
+    assert supply.change_pct({1.62: 500e3, 1.80: 505e3, 1.98: 500e3}) == pytest.approx(100 * 5 / 505)
+
+
+@pytest.mark.parametrize("rates", [
+    {1.62: 498e3, 1.98: 503e3},
+    {1.62: 498e3, 1.80: 500e3, 1.98: None},
+    {1.62: 498e3, 1.80: "500e3", 1.98: 503e3},
+    {1.62: 498e3, 1.80: float("nan"), 1.98: 503e3},
+    {1.62: -498e3, 1.80: 500e3, 1.98: 503e3},
+    {1.62: 498e3, 1.80: 0.0, 1.98: 503e3},
+])
+def test_supply_change_refuses(rates):
+    with pytest.raises(ValueError):
+        supply.change_pct(rates)
+
+
+def test_drift_known_answer():
+    period = 2e-6
+    steady = [1e-6 + index * period for index in range(9)]
+    assert supply.drift_pct(steady) == pytest.approx(0.0, abs=1e-9)
+    # second half of the window 1% longer a period than the first
+    slowing = steady[:5] + [steady[4] + index * period * 1.01 for index in range(1, 5)]
+    assert supply.drift_pct(slowing) == pytest.approx(1.0)
+    speeding = steady[:5] + [steady[4] + index * period * 0.99 for index in range(1, 5)]
+    assert supply.drift_pct(speeding) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("edges", [
+    [],
+    [1e-6, 3e-6],
+    [1e-6, 3e-6, 2e-6],
+    [1e-6, 3e-6, 3e-6],
+    [1e-6, None, 5e-6],
+    [1e-6, "3e-6", 5e-6],
+])
+def test_drift_refuses(edges):
+    with pytest.raises(ValueError):
+        supply.drift_pct(edges)
