@@ -127,7 +127,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - Crossings followed VDD (479.2 / 483.0 / 468.6 kHz over 1.62 / 1.8 / 1.98 V).
      - high
      - As 10 and 11, with the rails regulated from their taps.
-     - ``comparator``: crossings move at most 0.003 mV (VL) and 0.041 mV (VH) over the supply, lag at most 1.12 ns (met). ``supply`` reads 0.35% (tt), 0.10% (ss_cold) and 0.19% (ff_hot) with trapezoidal integration at the default reltol and a 5 ns step, about 0.3% low. On converged numerics the row fails at tt and ff_hot. Open.
+     - ``comparator``: crossings move at most 0.003 mV (VL) and 0.041 mV (VH) over the supply, lag at most 1.12 ns (met). ``supply`` at a 1 ns step and reltol 1e-4: 0.28% (tt), 0.14% (ss_cold), 0.25% (ff_hot) at 27 C (met, after 22).
    * - 13
      - The comparator was biased from the core's PBIAS with drains that swing (25 mV of PBIAS ripple).
      - high
@@ -173,6 +173,11 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - high
      - Two-stage followers hold the source's dump at VL and the sink's at VH.
      - ``steering``: dumps within about 7 mV of their taps at nine points. ``flip``: PO and NO 44 to 83 mV from VC at the flips, because VC overshoots by slope times lag on the extracted core. Follower offsets that met the row failed the drawn core's supply row. Open.
+   * - 22
+     - Steering phases overlapped at the VL decision, so DUMPN charged VC, more at high VDD (0.68% over the supply).
+     - high
+     - UP and UPB from Q and QB through two inverters each.
+     - ``latch``: break before make, 54 to 199 ps. ``supply`` as in 12.
 
 Cases of the second review of the plan
 --------------------------------------

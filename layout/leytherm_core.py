@@ -776,8 +776,8 @@ def core_bands(d):
                 high.mos("XPB XPB2", 1), high.mos("XPA XPA2", 1)]),
         (None, [high.mos("XM7 XM5 XM5 XM7", 16)]))
     high_vdd = high.group(high.mos("XOP", 0.84), high.mos("XGP XPD1", 1), high.mos("XCS", 1))
-    latch_p = latch.group(latch.mos("XQPA XQPB", 0.84), latch.mos("XBPA XBPB", 0.84), latch.mos("XUPP", 0.84),
-                          latch.mos("XUBP", 0.84))
+    latch_p = latch.group(latch.mos("XQPA XQPB", 0.84), latch.mos("XBPA XBPB", 0.84), latch.mos("XQIP XUPP", 0.84),
+                          latch.mos("XBIP XUBP", 0.84))
 
     # NMOS
     high_mirror = high.stack((0.0, [high.mos("dummy XNR1 XNT0 XNT1 XST0 XST1 XNB dummy", 2)]),
@@ -795,8 +795,8 @@ def core_bands(d):
     followers = steer.group(steer.mos("dummy XMNTL XMFBN dummy", 1), steer.mos("XMNSB", 1),
                             steer.mos("XMDMB XMDMA", 1), steer.mos("XMDS", 2), steer.mos("XMNPA XMNPB", 4))
     bias_n = bias.group(bias.mos("dummy XMND dummy", 4), bias.mos("dummy XMNC dummy", 2.5))
-    latch_n = latch.group(latch.mos("XQNA XQNB", 0.42), latch.mos("XBNA XBNB", 0.42), latch.mos("XUPN", 0.42),
-                          latch.mos("XUBN", 0.42))
+    latch_n = latch.group(latch.mos("XQNA XQNB", 0.42), latch.mos("XBNA XBNB", 0.42), latch.mos("XQIN XUPN", 0.42),
+                          latch.mos("XBIN XUBN", 0.42))
 
     caps = [high.mim("XCC"), bias.mim("XCNB"), bias.mim("XCPB"), steer.mim("XCFB"), steer.mim("XCDP"),
             steer.mim("XCDN"), low["caps"][2]]

@@ -17,11 +17,11 @@ TRIM_TEMP_C = 27.0
 # charge beyond C times the swing that the macro draws from VC a half period. Both are the
 # macro's own (lag_sum_ns and implied_charge_fc of the macro_lag bench at tt: the extracted
 # core with res_xhigh_po's temperature coefficient restored, 1.2 pF integrator, fitted to the
-# rates at codes 32, 64 and 96 within 0.085%). The fitted lag is shorter than the time from
-# a tap crossing to the UP edge (194 ns at 27 C), because VC keeps moving while the
+# rates at codes 32, 64 and 96 within 0.12%). The fitted lag is shorter than the time from
+# a tap crossing to the UP edge (196 ns at 27 C), because VC keeps moving while the
 # steering turns over, and the difference shows up as charge.
-TYPICAL_LAG_NS = {-40.0: 134.408, 27.0: 141.891, 125.0: 144.334}
-TYPICAL_CHARGE_FC = {-40.0: 209.633, 27.0: 201.441, 125.0: 200.080}
+TYPICAL_LAG_NS = {-40.0: 142.05, 27.0: 137.17, 125.0: 143.26}
+TYPICAL_CHARGE_FC = {-40.0: 204.69, 27.0: 205.34, 125.0: 202.06}
 
 # The schematic comparator's own typical curves (comparator bench at tt: lag_l_ns + lag_h_ns
 # and charge_l_fc + charge_h_fc), against which the comparator rows judge each corner's change

@@ -160,3 +160,13 @@ In the CI run the startup bench's reference operating point at tt, -40 C sat 2.2
 ## Flip probes on the extracted core
 
 The flip bench's probes xcore.xsteering.po and xcore.xsteering.no did not exist in the extracted netlist, which names those nets xsteering_po and xsteering_no, so the bench stopped with "no such vector". It now probes the extracted names and runs only on the drawn core.
+
+## Supply: the steering phases overlapped at the VL decision
+
+The first supply deck integrated trapezoidally at the default reltol with a 5 ns step and read 0.35% (tt), 0.10% (ss_cold) and 0.19% (ff_hot). That integration reads the rate about 0.3% low, by a different amount at each supply. The supply bench now runs each supply in its own ngspice at a 1 ns step and reltol 1e-4, where gear and trapezoidal integration agree within 0.005% (tt, 27 C, after the fix below), and reads eight periods from the fourth edge. On the macro as it then stood it gave 0.6816% (tt), 0.3451% (ss_cold) and 0.6882% (ff_hot) at 27 C, against 0.5%.
+
+The core current, the taps and the ramp slope did not move with VDD. VC did: at tt it stepped up by 5.7 mV at 1.62 V and 8.4 mV at 1.98 V within 1 ns of each VL decision, and by under 1 mV at VH. The latch drove UP from QB and UPB from Q through one inverter each, so at the VL decision UP rose about 0.7 ns before UPB fell. For that time both sink switches were on, and the sink's dump node, which its follower holds near VH, shared charge with VC through NO (DUMPN fell from 0.80 V to 0.54 V at 1.62 V and to 0.43 V at 1.98 V). More VDD gives the switches more overdrive, so more charge reached VC and the period shortened. At the VH decision VC and DUMPN sit close together, and the same overlap moved VC by under 1 mV.
+
+UP and UPB now come from Q and QB through two inverters each. Q and QB of the NOR latch are never high together, so each steering pair breaks before it makes: the falling phase crosses mid-rail 54 to 199 ps before the rising one (latch bench, nine points and both supply ends, against -80 and -99 ps for the old drivers at tt, 27 C). In a copy of the old extraction with the two inverters added by hand, VC's step at the VL decision became -1.0 to -1.4 mV over the supply (tt, 27 C). The supply bench on the redrawn core gives 0.2814% (tt), 0.1369% (ss_cold) and 0.2545% (ff_hot). What is left is mostly the comparator's lag, which falls with VDD (about 2 ns at VL and 1.3 ns at VH over the range at tt).
+
+Without the extra charge the macro runs about 0.6% slower at tt (496.6 kHz at 1.8 V on the supply bench), and the conversion's lag and charge were fitted again with macro_lag (137.2 ns and 205.3 fC at 27 C, residual under 0.12%).
