@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import datasheet, spice  # noqa: E402
 from leytherm.conversion import fit_lag_charge  # noqa: E402
-from leytherm.part import NOMINAL, Part  # noqa: E402
+from leytherm.part import CONVERGED_RELTOL, CONVERGED_STEP, NOMINAL, Part  # noqa: E402
 from leytherm.resistors import res_corner, restore_xhigh  # noqa: E402
 
 CODES = (32, NOMINAL, 96)
@@ -23,7 +23,8 @@ def main():
     restored.write_text(restore_xhigh(netlist.read_text(), temp_c, corner))
 
     rates = {}
-    with Part(header, restored, workdir, "lag") as part:
+    # converged numerics: the fit turns a few tenths of a percent of rate error into lag and charge
+    with Part(header, restored, workdir, "lag", step=CONVERGED_STEP, reltol=CONVERGED_RELTOL) as part:
         for code in CODES:
             if code == NOMINAL:
                 rates[code], lag_l, lag_h = part.lags(temp_c, code)

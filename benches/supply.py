@@ -7,16 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import spice  # noqa: E402
 from leytherm.conversion import check_number  # noqa: E402
-from leytherm.part import whole_circuit  # noqa: E402
+from leytherm.part import CONVERGED_RELTOL, CONVERGED_STEP, whole_circuit  # noqa: E402
 
 SUPPLIES_V = (1.62, 1.80, 1.98)
 NOMINAL_V = 1.80
-
-# Converged numerics. At a 1 ns step and reltol 1e-4 gear and trapezoidal integration give
-# the same rates within 0.02%. Trapezoidal at 5 ns and the default reltol reads about 0.3%
-# low, and by a different amount at each supply, which hides real supply change.
-STEP = "1n"
-RELTOL = 1e-4
 
 # Window: eight whole periods from the fourth rising edge of OUT. From the operating point
 # with VC held mid-window the period is within 0.01% of its final value by the second edge.
@@ -69,9 +63,9 @@ def window_edges(header, netlist, workdir, supply):
     half = f"{supply / 2:.4f}"
     with spice.Session(whole_circuit(header, netlist), workdir, f"supply_{supply:.2f}") as session:
         session.command("save v(out)")
-        session.command(f"option reltol={RELTOL}")
+        session.command(f"option reltol={CONVERGED_RELTOL}")
         session.command(f"alter @vdd[pwl] = [ 0 {supply} 1 {supply} ]")
-        session.command(f"stop when time = {PROBE_S:.3e}\ntran {STEP} {LONGEST_S * 1e6:.0f}u",
+        session.command(f"stop when time = {PROBE_S:.3e}\ntran {CONVERGED_STEP} {LONGEST_S * 1e6:.0f}u",
                         expected=("simulation interrupted",))
         probe = session.figures(f"meas tran probe_2 when v(out)={half} rise=2\n"
                                 f"meas tran probe_3 when v(out)={half} rise=3\nprint probe_2 probe_3",

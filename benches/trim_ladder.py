@@ -10,12 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from leytherm import core, ladder, spice  # noqa: E402
 from leytherm.conversion import resistance_rate  # noqa: E402
 from leytherm.datasheet import design  # noqa: E402
-from leytherm.part import Part  # noqa: E402
+from leytherm.part import CONVERGED_RELTOL, CONVERGED_STEP, Part  # noqa: E402
 from leytherm.resistors import CODES, parse_trim_resistor, res_corner, string_voltages  # noqa: E402
 
 NOMINAL = ladder.NOMINAL_CODE
 PORTS = {"RTOP": "rtop", "RSENSE": "rsense", "RBOT": "rbot"}
-TRANSIENT_WORKERS = 2
+TRANSIENT_WORKERS = 4
 
 
 def string_hints(trim, vdd, temp_c, corner):
@@ -74,9 +74,9 @@ def network_ladder(header, netlist, workdir, vdd, temp_c):
 
 
 def transient_rates(header, netlist, workdir, temp_c, codes):
-    """Whole-circuit rate of each code, one ngspice session a code and two at a time."""
+    """Whole-circuit rate of each code on converged numerics, one ngspice session a code."""
     def run(code):
-        with Part(header, netlist, workdir, f"confirm_{code}") as part:
+        with Part(header, netlist, workdir, f"confirm_{code}", step=CONVERGED_STEP, reltol=CONVERGED_RELTOL) as part:
             rate = part.rate(temp_c, code) if code == NOMINAL else part.switched_rate(temp_c, code)
             part.session.command(f"wrdata out_code_{code}.txt v(out)")
         return rate

@@ -5,6 +5,10 @@ Leytherm untrimmed rate at the nominal trim code, one mismatch sample
 .param code=64 vstart=1 tramp=1n
 .include benches/harness.spice
 
+* Straight to gmin stepping: on some samples the first plain Newton step takes a res_xhigh_po
+* body out of its range, which ngspice reports as an error before it finds the same point
+.options noopiter
+
 * VC starts mid-window; the first period is left to settle
 .ic v(xleytherm.vc)=0.6
 .tran 5n 15u

@@ -12,6 +12,11 @@ INTEGRATOR_UNITS = 6
 # half the run time. The run lasts about 6.5 periods of 85% of the PTAT rate at the
 # temperature, and twice that if OUT gave too few edges (a code far from the nominal).
 STEP = "5n"
+# Converged numerics: at a 1 ns step and reltol 1e-4 gear and trapezoidal integration give
+# the same rate within 0.02%. At 5 ns and the default reltol a rate reads a few tenths of a
+# percent off, by an amount that moves with the rate and the supply.
+CONVERGED_STEP = "1n"
+CONVERGED_RELTOL = 1e-4
 NOMINAL_RATE_HZ = 500e3
 RATE_MARGIN = 0.85
 SETTLE_S = 1e-6
@@ -93,8 +98,11 @@ def whole_circuit(header, netlist):
 class Part:
     """One simulated die: code, integrator scale and temperature are set before each rate."""
 
-    def __init__(self, header, netlist, workdir, name):
+    def __init__(self, header, netlist, workdir, name, step=STEP, reltol=None):
         self.session = spice.Session(whole_circuit(header, netlist), workdir, name)
+        self.step = step
+        if reltol is not None:
+            self.session.command(f"option reltol={reltol}")
         self.session.command("save v(out) v(vdd)")
         names = [f"c_{unit}" for unit in range(INTEGRATOR_UNITS)]
         lines = [f"let c_{unit} = @c.xleytherm.xint.xc{unit}.c1[capacitance]\nprint c_{unit}"
@@ -114,7 +122,7 @@ class Part:
         """OUT rate in Hz over periods 2 to 6 after the operating point, with VC mid-window."""
         commands = self.settings(temp_c, code, scale)
         for longer in (1, 2):
-            tran = f"tran {STEP} {run_time(temp_c, longer) * 1e6:.2f}u"
+            tran = f"tran {self.step} {run_time(temp_c, longer) * 1e6:.2f}u"
             output = self.session.command("\n".join(commands + [tran, RATE]), expected=(GMIN_STEP_NOTE,))
             rate = spice.parse_figures(output, ["rate_hz"])["rate_hz"]
             if rate > 0:
@@ -147,7 +155,7 @@ class Part:
         for longer in (1, 2):
             stop = SWITCHED_SETTLE_S + run_time(temp_c, longer)
             self.session.command("\n".join(commands + [f"stop when time = {SWITCH_S:.3e}",
-                                                       f"tran {STEP} {stop * 1e6:.2f}u"]),
+                                                       f"tran {self.step} {stop * 1e6:.2f}u"]),
                                  expected=("simulation interrupted",))
             switch = [f"alter et{bit} gain = {level}" for bit, level in enumerate(spice.bits(code))]
             self.session.command("\n".join(switch + ["resume"]))

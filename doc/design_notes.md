@@ -170,3 +170,11 @@ The core current, the taps and the ramp slope did not move with VDD. VC did: at 
 UP and UPB now come from Q and QB through two inverters each. Q and QB of the NOR latch are never high together, so each steering pair breaks before it makes: the falling phase crosses mid-rail 54 to 199 ps before the rising one (latch bench, nine points and both supply ends, against -80 and -99 ps for the old drivers at tt, 27 C). In a copy of the old extraction with the two inverters added by hand, VC's step at the VL decision became -1.0 to -1.4 mV over the supply (tt, 27 C). The supply bench on the redrawn core gives 0.2814% (tt), 0.1369% (ss_cold) and 0.2545% (ff_hot). What is left is mostly the comparator's lag, which falls with VDD (about 2 ns at VL and 1.3 ns at VH over the range at tt).
 
 Without the extra charge the macro runs about 0.6% slower at tt (496.6 kHz at 1.8 V on the supply bench), and the conversion's lag and charge were fitted again with macro_lag (137.2 ns and 205.3 fC at 27 C, residual under 0.12%).
+
+## Lag and charge of the conversion on converged numerics
+
+After the latch change, macro_lag at its 5 ns step fitted 137.2 ns and 205.3 fC at 27 C, where the earlier fit had 141.9 ns and 201.4 fC. Removing the overlap should add about 4.6 fC a half period and leave the lag within a fraction of a nanosecond, and fits of the same 5 ns rates over other code sets gave lags from 137 to 142 ns, so the split between lag and charge was set by integration error. With those constants trim_ladder_confirmation read 0.33% at tt against 0.25%. macro_lag and the trim ladder's confirmation transients now run at a 1 ns step and reltol 1e-4, as the supply bench does. The fit gives 143.3, 146.3 and 149.1 ns and 205.9, 200.9 and 199.0 fC at -40, 27 and 125 C (residual under 0.092%), and the confirmation at tt reads 0.180%.
+
+## Untrimmed samples stopped on a res_xhigh_po error
+
+With the redrawn core two of the 30 untrimmed samples stopped before the transient: the first plain Newton step of the operating point took an extracted res_xhigh_po body out of its range ("out of range for ^"), and ngspice reported it as an error before gmin stepping found the point. The untrimmed deck now goes straight to gmin stepping (`noopiter`). Two samples that had run before gave the same rate to ten digits that way.
