@@ -117,7 +117,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - Main inverter gain near 0.3: the second stage's offset reached the input three times larger (27 mV and 45 mV sigma).
      - high
      - New thresholds: M5, M6 on Vg as copies of M7, M8, the replica servoed through the long-channel feedback pair, the PMOS half on a regulated local rail, the main output's travel bounded by devices the replica carries too, main gain 6 to 13.
-     - ``comparator_offset`` with 10 samples at tt, 27 C: 2.04 mV (VL) and 2.17 mV (VH) sigma against 2 mV, 1.13 and 1.51 mV with another seed. Three resizing attempts broke other comparator rows. Open.
+     - ``comparator_offset`` with 10 samples at tt, 27 C: 2.04 mV (VL) and 2.09 mV (VH) sigma against 2 mV, 1.13 and 1.51 mV with another seed. Three resizing attempts broke other comparator rows. Open.
    * - 11
      - The VL inverter lagged the ramp (123 ns at ff_hot) by a corner-dependent amount.
      - high
@@ -132,7 +132,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - The comparator was biased from the core's PBIAS with drains that swing (25 mV of PBIAS ripple).
      - high
      - ``comparator_bias``: one copy into a diode whose drain does not swing.
-     - ``osc`` core ripple: 0.016% on the schematic core, but 0.115 to 0.865% on the extracted core, where steering nodes reach PCAS through the wiring. Three attempts in the steering notes. Open.
+     - ``osc`` core ripple: 0.016% on the schematic core, but 0.120 to 0.848% on the extracted core, where steering nodes reach PCAS through the wiring. Three attempts in the steering notes. Open.
    * - 14
      - Core loop gain 32 dB: E1 - RTOP reached 0.855 mV at 125 C.
      - high
@@ -147,12 +147,12 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - trim_ladder accepted a false solution at ff_hot.
      - high
      - The ladder comes from the resistor network with a nodeset on every string node, and any node outside 0 to VDD stops the bench.
-     - ``trim_ladder`` gives all 128 codes at every corner: largest step 0.48%, range +31.1 to +33.2% and -25.2 to -26.2% (met, after the string went to 0.53% a tap).
+     - ``trim_ladder`` gives all 128 codes at every corner: largest step 0.48%, range +30.9 to +33.0% and -25.1 to -26.1% (met, after the string went to 0.53% a tap).
    * - 17
      - The start-up figure sampled ripple and its reference was not shown settled.
      - high
      - Averages over whole OUT periods and a reference from a checked operating point.
-     - ``startup`` fails at ss_cold at -40 and 125 C (core-only start-up 7.45% and 2.18%), where its four-period average from 30 us is not the current at 20 us; at tt, -40 C the reference operating point fails its own check (2.2 mV off balance), and OUT misses the forced rate by 258% at ss_cold, -40 C because the VH setpoint starts late. Open.
+     - ``startup`` fails at ss_cold at -40 and 125 C (core-only start-up 7.45% and 2.18%), where its four-period average from 30 us is not the current at 20 us. At ss_cold, -40 C it gives no value, because the VH setpoint starts late and the first OUT edge after 30 us comes at 34.6 us, and OUT misses the forced rate by 1.43% at ss_cold, 125 C. Open.
    * - 18
      - Rates were read while the loops still drifted.
      - medium
@@ -172,7 +172,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - The source's dump node was set by the dump switch.
      - high
      - Two-stage followers hold the source's dump at VL and the sink's at VH.
-     - ``steering``: dumps within about 7 mV of their taps at nine points. ``flip``: PO and NO 44 to 83 mV from VC at the flips, because VC overshoots by slope times lag on the extracted core. Follower offsets that met the row failed the drawn core's supply row. Open.
+     - ``steering``: dumps within about 7 mV of their taps at nine points. ``flip``: PO and NO 42 to 84 mV from VC at the flips, because VC overshoots by slope times lag on the extracted core. Follower offsets that met the row failed the drawn core's supply row. Open.
    * - 22
      - Steering phases overlapped at the VL decision, so DUMPN charged VC, more at high VDD (0.68% over the supply).
      - high
@@ -193,7 +193,7 @@ Cases of the second review of the plan
    * - 2
      - The conversion carries 2(C dV + Q)/I + 2L with the macro's lag and charge over temperature (``macro_lag``), and ``tests/test_conversion.py`` checks the law and the fit.
    * - 3
-     - ``startup`` compares with a forced run from a checked operating point and checks OUT's rate; open at ss_cold, -40 C and tt, -40 C as in 17.
+     - ``startup`` compares with a forced run from a checked operating point and checks OUT's rate; open at ss_cold as in 17.
    * - 4
      - ``trim_error`` derives the plus and minus 0.45 step residue cases from each trimmed rate.
    * - 5

@@ -17,50 +17,50 @@ The analog blocks are transistors and kit devices, the core that holds the compa
 
 ## Results
 
-Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit db6da21 (the figures of the later commits' code are the same; only documents changed). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
+Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit 18f1d46 (later commits change documents only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| rate_typical, osc.freq_khz | 475 to 525 kHz | 499.08 | | | met |
-| rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.830 | 1.101 | met |
-| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | -4.51 | 4.21 | -11.89 | open |
-| untrimmed_spread, sigma of 30 samples | 4 C | fails on the schematic (see the notes below) | | | open |
-| trim_step | 0.6% | 0.474 | 0.483 | 0.466 | met |
-| trim_range_up / trim_range_down | 25% each | 32.1 / 25.7 | 33.2 / 26.2 | 31.1 / 25.2 | met |
-| supply_sensitivity | 0.5% | fails (see the notes below) | 0.098 | fails (see the notes below) | open |
-| ptat_startup, -40 and 125 C | 1% | no value, 0.076 | fails (see the notes below) | 0.053, 0.055 | open |
-| power | 36 uW | 30.34 | | | met |
+| rate_typical, osc.freq_khz | 475 to 525 kHz | 498.77 | | | met |
+| rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.831 | 1.099 | met |
+| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 5.33 | -3.01 | -13.33 | open |
+| untrimmed_spread, sigma of 30 samples | 4 C | 4.65 on the extracted core (see the notes below) | | | open |
+| trim_step | 0.6% | 0.473 | 0.481 | 0.464 | met |
+| trim_range_up / trim_range_down | 25% each | 31.9 / 25.6 | 33.0 / 26.1 | 30.9 / 25.1 | met |
+| supply_sensitivity | 0.5% | 0.281 | 0.137 | 0.255 | met |
+| ptat_startup, -40 and 125 C | 1% | 0.038, 0.172 | fails (see the notes below) | 0.073, 0.048 | open |
+| power | 36 uW | 30.37 | | | met |
 | replica_loop_stability, L and H | 45 deg | 56.96 worst of all corners | | | met |
-| core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.391 | 0.385 | 0.219 | met |
+| core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.416 | 0.449 | 0.309 | met |
 | model and counter rows | | not built | | | open |
 
-Four rows need more words than the table holds:
+Three rows need more words than the table holds:
 
-- supply_sensitivity fails at tt and ff_hot on converged numerics. The supply bench integrates trapezoidally at the default reltol with a 5 ns step, which reads about 0.3% low, so 0.353 / 0.098 / 0.193% are figures of that integration and not of the circuit.
-- untrimmed_spread fails on the schematic, which the row names. The 3.95 C is one draw of 30 samples on the extracted core, which is what the untrimmed bench runs now.
-- ptat_startup fails at ss_cold at -40 and 125 C, where the core-only start-up is 7.45% and 2.18% off (core_startup_settle). The startup bench averages the current over four whole periods from 30 us, which at ss_cold run to about 43 us, so its 0.49% and 0.38% there are not the current 20 us after the ramp. At tt, -40 C it gives no value.
+- untrimmed_spread is run on the extracted core, while the row names the schematic, on which it fails too.
+- ptat_startup fails at ss_cold at -40 and 125 C, where the core-only start-up is 7.45% and 2.18% off (core_startup_settle). The startup bench averages the current over four whole periods from 30 us, which is not the current 20 us after the ramp. At ss_cold it gives no value at -40 C, where the first OUT edge after 30 us comes at 34.6 us and four periods do not fit in the run, and 0.975% at 125 C.
 - core_loop_stability is not measured on the macro's own PBIAS load. The core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it. On the macro's own load the row fails at ss_cold and at tt, 27 C.
 
 Project rows from the plan and its reviews (worst over the row's temperatures):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_headroom, core_supply, core_amp_error | 50 mV, 0.2%, 50 uV | 94.8 mV, 0.006%, 12.5 uV | 68.2 mV, 0.009%, 20.1 uV | met at every corner |
+| core_headroom, core_supply, core_amp_error | 50 mV, 0.2%, 50 uV | 94.8 mV, 0.007%, 18.8 uV | 68.2 mV, 0.009%, 20.1 uV | 70.8 mV, 0.006%, 18.5 uV |
 | core_loop_stability, -40 / 125 C | 45 deg | not measured on the macro's own load (see above) | | |
 | core_startup_settle, -40 / 125 C | 1% | 0.25 / 1.12 (open) | 7.45 / 2.18 (open) | 0.52 / 0.05 |
-| trim_switch_leakage, trim_switch_share | 0.05%, 0.15% | 0.041%, 0.003% | 0.045%, 0.009% | 0.047%, 0.003% |
-| comparator_offset_low / high, sigma of 10 | 2 mV | 2.04 / 2.17 (open) | | |
+| trim_switch_leakage, trim_switch_share | 0.05%, 0.15% | 0.045%, 0.005% | 0.041%, 0.009% | 0.047%, 0.003% |
+| comparator_offset_low / high, sigma of 10 | 2 mV | 2.04 / 2.09 (open) | | |
 | comparator_crossing_low / high | ±1 mV | met, -0.57 mV worst | | |
-| comparator_lag_share, -40 and 125 C | ±0.25% | met, -0.235 to +0.110% | | |
+| comparator_lag_share, -40 and 125 C | ±0.25% | met, -0.234 to +0.109% | | |
 | comparator_lag_supply, crossing supply L / H | 3 ns, 0.3 mV | met, 1.12 ns, 0.003 / 0.041 mV worst | | |
-| comparator_charge, comparator_current | ±2 fC, 14 uA | met, 1.16 fC worst, 8.15 uA | | |
+| comparator_charge, comparator_current | ±2 fC, 14 uA | met, 1.16 fC worst, 8.16 uA | | |
 | comparator_delay_low / high | 0 to 5 ns | 57.8 to 77.7 / 44.9 to 55.7 ns over the corners (open) | | |
-| comparator_kick_low / high | 1 mV | 0.011 / 0.20 | 0.019 / 0.58 | 1.19 (open) / 0.31 |
-| core_ripple | 0.1% | 0.138 (open) | 0.865 (open) | 0.115 (open) |
-| dump_source_flip / dump_sink_flip, -40 and 125 C | 20 mV | 44.2, 61.3 / 43.9, 73.0 | 45.7, 62.5 / 66.1, 83.3 | 44.9, 63.0 / 43.8, 79.4 |
-| trim_ladder_confirmation | 0.25% | 0.246 | 0.70 (open) | 0.31 (open) |
+| comparator_kick_low / high | 1 mV | 0.064 / 0.206 | 0.127 / 0.558 | 0.662 / 0.053 |
+| phase_break_before_make, -40 / 27 / 125 C | 0 ps | 79.9 / 71.3 / 61.1 | 97.6 / 86.1 / 71.1 | 69.5 / 62.4 / 54.5 |
+| core_ripple | 0.1% | 0.144 (open) | 0.848 (open) | 0.120 (open) |
+| dump_source_flip / dump_sink_flip, -40 and 125 C | 20 mV | 44.1, 61.0 / 42.6, 73.5 | 45.7, 62.2 / 66.3, 84.1 | 45.1, 63.4 / 42.2, 79.5 |
+| trim_ladder_confirmation | 0.25% | 0.180 | 0.69 (open) | 0.48 (open) |
 
-The drawn core, `leytherm_core` (comparator and steering), is DRC-clean in the KLayout deck and in Magic, matches its schematic in netgen LVS, and measures 39719 um2 (`leytherm_core.area_um2`). The two planted faults are caught: a replica device drawn wider (`tests/faults/replica_mismatch.patch`) fails comparator_crossing_high (-29.2 mV at ff_hot), and replica drain contacts left out of the drawing (`tests/faults/replica_drain_contact.patch`) fail LVS.
+The drawn core, `leytherm_core` (comparator and steering), is DRC-clean in the KLayout deck and in Magic, matches its schematic in netgen LVS, and measures 40974 um2 (`leytherm_core.area_um2`). The two planted faults are caught: a replica device drawn wider (`tests/faults/replica_mismatch.patch`) fails comparator_crossing_high (-29.2 mV at ff_hot), and replica drain contacts left out of the drawing (`tests/faults/replica_drain_contact.patch`) fail LVS.
 
 ![leytherm_core](doc/leytherm_core.png)
 
@@ -76,29 +76,31 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 
 `.ci/run` installs the Debian packages it needs when they are missing and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
 
-Wall time of each bench in that run, in minutes: the longest single run and the sum over its runs. Up to eight runs and both configurations share the machine, so a run alone is faster. The whole `.ci/run` took 34.8 minutes on 8 cores (the macro's spec check 34.4 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list.
+Wall time of each bench in that run, in minutes: the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply and trim_ladder each run three or four ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 58.9 minutes on 8 cores (the macro's spec check 58.5 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, and trim_ladder, the last to finish, took 41 minutes.
 
 | Bench | Runs | Longest | Sum |
 |---|---|---|---|
-| comparator | 12 | 0.6 | 5.6 |
-| comparator_offset | 13 | 0.1 | 0.8 |
-| core_loop | 6 | 0.6 | 2.1 |
-| core_op | 12 | 0.5 | 3.3 |
-| core_startup | 6 | 2.1 | 11.0 |
-| flip | 6 | 3.0 | 14.7 |
-| osc | 3 | 3.1 | 8.6 |
-| power | 1 | 2.3 | 2.3 |
-| replica_loop | 3 | 0.1 | 0.1 |
-| resistor | 3 | 0.5 | 1.5 |
-| startup | 6 | 5.9 | 26.5 |
-| supply (at each corner's own temperature for the kick rows and at 27 C for supply_sensitivity) | 6 | 6.2 | 31.1 |
-| trim_error | 9 | 12.6 | 91.0 |
-| trim_ladder | 3 | 12.5 | 34.4 |
-| trim_switch | 3 | 0.1 | 0.3 |
-| untrimmed | 30 | 2.1 | 39.6 |
-| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 9.2 for the whole check |
+| comparator | 12 | 1.3 | 7.4 |
+| comparator_offset | 13 | 0.1 | 1.0 |
+| core_loop | 6 | 1.0 | 4.0 |
+| core_op | 12 | 1.0 | 7.2 |
+| core_startup | 6 | 4.7 | 24.3 |
+| flip | 6 | 2.6 | 13.7 |
+| kick (at each corner's own temperature) | 3 | 3.3 | 9.8 |
+| latch | 9 | 0.4 | 3.2 |
+| osc | 3 | 2.7 | 7.8 |
+| power | 1 | 4.1 | 4.1 |
+| replica_loop | 3 | 0.1 | 0.2 |
+| resistor | 3 | 0.9 | 2.5 |
+| startup | 6 | 11.3 | 58.3 |
+| supply (27 C, three supplies side by side) | 3 | 27.3 | 69.6 |
+| trim_error | 9 | 12.5 | 84.9 |
+| trim_ladder (four confirmation transients side by side) | 3 | 41.0 | 119.6 |
+| trim_switch | 3 | 0.2 | 0.5 |
+| untrimmed | 30 | 2.7 | 42.5 |
+| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 8.5 for the whole check |
 
-macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 4 minutes).
+macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 15 minutes at its 1 ns steps).
 
 ## Blocks
 
@@ -108,7 +110,7 @@ macro_lag, which gives the conversion its lag and charge, has no row and is run 
 | `trim_resistor` | res_xhigh_po and res_generic_po fixed section and a 128-tap geometric string (0.53% a tap) carrying the whole core current, a 7-to-128 decoder, one pfet_01v8_lvt tap switch a tap onto eight group buses and one group switch onto RSENSE, which only the amplifier's gate loads; generated by `cells/gen_trim_resistor.py` |
 | `comparator_bias` | The comparator's own bias branch, copied once from PBIAS into a diode whose drain never swings |
 | `threshold_low`, `threshold_high` | VL and VH threshold-compensated inverters, each with its replica, its PMOS half on a regulated local rail, and its second stage against Vg |
-| `sr_latch` | NOR latch, UP high from the VL decision to the VH decision |
+| `sr_latch` | NOR latch, UP high from the VL decision to the VH decision; UP and UPB are Q and QB through two inverters each, so every steering pair breaks before it makes |
 | `steering` | Cascoded PTAT source and sink, steered to VC or to dump nodes held at VL and VH by two-stage followers |
 | `integrator` | Six 200 fF cap_mim_m3_1 units |
 | `divider` | Three res_high_po legs from VREF |

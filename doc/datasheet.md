@@ -26,11 +26,11 @@ Leytherm is a die-temperature sensor hard macro for SKY130. Its output OUT toggl
 
 **Trim resistor.** A fixed section of res_xhigh_po (about 10% of R) and res_generic_po at the RBOT end, then a 128-tap res_generic_po string whose segments grow 0.53% a tap, so R(code) = Rmin·1.0053^(127−code). A 7-to-128 decoder closes exactly one tap switch onto its group bus and one group switch onto RSENSE. The law is monotonic by construction.
 
-**Integrator and steering.** The cascoded source charges the 1.2 pF MIM integrator while UP is high and the cascoded sink discharges it otherwise. The idle current goes to dump nodes that two-stage followers hold at VL (source) and VH (sink).
+**Integrator and steering.** The cascoded source charges the 1.2 pF MIM integrator while UP is high and the cascoded sink discharges it otherwise. The latch gives UP and UPB through separate buffers from its two nodes, so each switch pair breaks before it makes and VC never meets a dump node. The idle current goes to dump nodes that two-stage followers hold at VL (source) and VH (sink).
 
 **Comparator.** For each threshold a replica inverter on its tap (VL = VREF/3, VH = 2·VREF/3) sets Vg through its long-channel feedback pair, and the main inverter, a copy of the replica, switches where its output equals Vg. The PMOS half of each threshold runs from a regulated local rail, and a second stage compares the main output with Vg. A set-reset latch gives UP. The comparator has its own bias branch.
 
-**Conversion.** A period is T = 2·(C·ΔV + Q)/I + 2·L. L is the comparator's lag sum (134 to 144 ns) and Q the charge beyond C·ΔV that the macro draws from VC a half period (200 to 210 fC), both fitted to the drawn macro's rates at codes 32, 64 and 96 at tt, at −40, 27 and 125 °C (`macro_lag`). The conversion assumes that the trim brought the part to the nominal design rate at 27 °C at its code, and carries the composite resistor curve of that code's mix of res_xhigh_po and res_generic_po from the kit's model cards (`leytherm/conversion.py`). Counts are taken over 160000 cycles of 8 MHz (20 ms).
+**Conversion.** A period is T = 2·(C·ΔV + Q)/I + 2·L. L is the comparator's lag sum (143 to 149 ns) and Q the charge beyond C·ΔV that the macro draws from VC a half period (199 to 206 fC), both fitted to the drawn macro's rates at codes 32, 64 and 96 at tt, at −40, 27 and 125 °C, on 1 ns steps at reltol 1e-4 (`macro_lag`). The conversion assumes that the trim brought the part to the nominal design rate at 27 °C at its code, and carries the composite resistor curve of that code's mix of res_xhigh_po and res_generic_po from the kit's model cards (`leytherm/conversion.py`). Counts are taken over 160000 cycles of 8 MHz (20 ms).
 
 **Trim procedure.** One count at a known temperature with code 64 gives the code whose predicted rate is closest to the nominal design rate there (`leytherm/trim.py`). A missing or garbled count, or one that no code can reach within half a step, is refused.
 
@@ -40,22 +40,22 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Output rate | tt, 1.8 V, 27 C, code 64 | 499.1 kHz | 475 to 525 kHz | osc |
-| Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.998 / 0.830 / 1.101 | 0.7 to 1.4 | osc |
-| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 4.21 C (ss_cold), -11.89 C (ff_hot), -4.51 C (tt, 125 C) | ±4 C | trim_error |
-| Untrimmed reading sigma | tt, 30 mismatch samples | fails on the schematic, which the specification names; 3.95 C is one draw of 30 on the extracted core | 4 C | untrimmed |
-| Largest trim step | 27 C, every corner | 0.483% | 0.6% | trim_ladder |
-| Trim range up / down from code 64 | 27 C, worst corner | +31.1% / -25.2% | 25% each | trim_ladder |
-| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C | fails at tt and ff_hot on converged numerics; 0.35% / 0.10% / 0.19% are figures of the bench's trapezoidal integration at the default reltol with a 5 ns step, which reads about 0.3% low | 0.5% | supply |
-| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold at both temperatures (core-only start-up 7.45% and 2.18%); the startup bench's four-period average from 30 us is not the current at 20 us; no value at tt, -40 C | 1% | startup, core_startup |
-| Power from VDD and VREF | tt, 1.8 V, 27 C | 30.3 uW | 36 uW | power |
+| Output rate | tt, 1.8 V, 27 C, code 64 | 498.8 kHz | 475 to 525 kHz | osc |
+| Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.998 / 0.831 / 1.099 | 0.7 to 1.4 | osc |
+| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 5.33 C (tt, 125 C), -3.01 C (ss_cold), -13.33 C (ff_hot) | ±4 C | trim_error |
+| Untrimmed reading sigma | tt, 30 mismatch samples | 4.65 C on the extracted core; fails on the schematic too, which the specification names | 4 C | untrimmed |
+| Largest trim step | 27 C, every corner | 0.481% | 0.6% | trim_ladder |
+| Trim range up / down from code 64 | 27 C, worst corner | +30.9% / -25.1% | 25% each | trim_ladder |
+| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.28% / 0.14% / 0.25% | 0.5% | supply |
+| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold at both temperatures (core-only start-up 7.45% and 2.18%); the startup bench's four-period average from 30 us is not the current at 20 us, and gives no value at ss_cold, -40 C; 0.04 to 0.17% at tt and ff_hot | 1% | startup, core_startup |
+| Power from VDD and VREF | tt, 1.8 V, 27 C | 30.4 uW | 36 uW | power |
 | Replica loop phase margin | every corner, VL and VH | 56.96 deg or more | 45 deg | replica_loop |
 | Core loop phase margin | every corner, -40 and 125 C | not measured on the macro's own PBIAS load; the core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it | | core_loop |
 | Core current | tt, code 64 | 0.80 uA | | core_op |
-| Comparator current | tt, 27 C | 8.15 uA | | comparator |
-| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 134.4 / 141.9 / 144.3 ns, 209.6 / 201.4 / 200.1 fC | | macro_lag, single-bench run |
+| Comparator current | tt, 27 C | 8.16 uA | | comparator |
+| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 143.3 / 146.3 / 149.1 ns, 205.9 / 200.9 / 199.0 fC | | macro_lag, single-bench run |
 | Current lost by the open tap switches | 125 C, worst corner | 0.047% | | resistor |
-| Drawn core area | leytherm_core | 39719 um2 | | signoff/leytherm_core.toml |
+| Drawn core area | leytherm_core | 40974 um2 | | signoff/leytherm_core.toml |
 
 ## Curves
 
@@ -67,7 +67,7 @@ Both plots are drawn by `doc/plots.py` from a sign-off run's logs. They still sh
 
 ## Known limitations
 
-- Readings after trim miss ±4 C at 125 C at ff_hot (-11.9 C) and slightly at ss_cold and tt, and the comparator's lag takes about 14% of the period, which dilutes the PTAT slope. The conversion carries the lag and charge fitted at tt.
-- After power-up at ss_cold, -40 C, OUT runs a short cycle for about 30 us while the VH rail's setpoint comes up.
-- The core current ripples 0.12 to 0.87% at the flips on the drawn core, and the dump nodes sit 44 to 83 mV from VC at the flips.
+- Readings after trim miss ±4 C at 125 C at ff_hot (-13.3 C) and at tt (5.3 C), and at ff_hot at 27 C, and the comparator's lag takes about 14% of the period, which dilutes the PTAT slope. The conversion carries the lag and charge fitted at tt.
+- After power-up at ss_cold, -40 C, OUT is not at its rate for about 35 us while the VH rail's setpoint comes up (the first OUT edge after 30 us comes at 34.6 us).
+- The core current ripples 0.12 to 0.85% at the flips on the drawn core, and the dump nodes sit 42 to 84 mV from VC at the flips.
 - ngspice drops res_xhigh_po's temperature coefficient. trim_error and macro_lag restore it in the netlist they simulate; the other benches run without it.

@@ -155,7 +155,7 @@ With res_xhigh_po restored at -40 C, trim_error's read at tt stopped on ngspice'
 
 ## Start-up reference at tt, -40 C
 
-In the CI run the startup bench's reference operating point at tt, -40 C sat 2.2 mV off amplifier balance (string 59.07 mV), over the bench's own 1 mV check, so ptat_startup and startup_out_rate get no value there. The harness's core nodesets are 27 C values, and a nodeset that follows the temperature is the first thing to try. Not yet worked on.
+In the CI run the startup bench's reference operating point at tt, -40 C sat 2.2 mV off amplifier balance (string 59.07 mV), over the bench's own 1 mV check, so ptat_startup and startup_out_rate get no value there. The harness's core nodesets are 27 C values, and a nodeset that follows the temperature is the first thing to try. Not yet worked on. In the clean-clone CI run of commit 18f1d46, with the non-overlapping steering phases and no change to the nodesets, the same point passed its check (string 59.18 mV) and the bench read 0.038% and 0.107% there.
 
 ## Flip probes on the extracted core
 
