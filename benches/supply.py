@@ -52,10 +52,11 @@ def drift_pct(edges):
     return 100 * (second / first - 1)
 
 
+EDGE_NAMES = [f"edge_{index}" for index in range(FIRST_EDGE, FIRST_EDGE + PERIODS + 1)]
 EDGES = "\n".join(
-    f"meas tran edge_{index} when v(out)={{half}} rise={index}"
-    for index in range(FIRST_EDGE, FIRST_EDGE + PERIODS + 1)
-) + "\nprint " + " ".join(f"edge_{index}" for index in range(FIRST_EDGE, FIRST_EDGE + PERIODS + 1))
+    f"meas tran {name} when v(out)={{half}} rise={index}"
+    for index, name in enumerate(EDGE_NAMES, FIRST_EDGE)
+) + "\nprint " + " ".join(EDGE_NAMES)
 
 
 def window_edges(header, netlist, workdir, supply):
@@ -76,9 +77,8 @@ def window_edges(header, netlist, workdir, supply):
             raise RuntimeError(f"the window would end at {end * 1e6:.1f} us, past the run's {LONGEST_S * 1e6:.0f} us")
         if end > PROBE_S:
             session.command(f"delete all\nstop when time = {end:.4e}\nresume", expected=("simulation interrupted",))
-        names = [f"edge_{index}" for index in range(FIRST_EDGE, FIRST_EDGE + PERIODS + 1)]
-        values = session.figures(EDGES.format(half=half), names)
-    return [values[name] for name in names]
+        values = session.figures(EDGES.format(half=half), EDGE_NAMES)
+    return [values[name] for name in EDGE_NAMES]
 
 
 def main():
