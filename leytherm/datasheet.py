@@ -28,6 +28,10 @@ TYPICAL_CHARGE_FC = {-40.0: 205.85, 27.0: 200.88, 125.0: 198.99}
 COMPARATOR_LAG_NS = {-40.0: 119.328, 27.0: 110.744, 125.0: 115.986}
 COMPARATOR_CHARGE_FC = {-40.0: 134.328, 27.0: 139.076, 125.0: 147.170}
 
+# Nominal rate of the schematic macro at tt, 27 C, code 64 with res_xhigh_po restored (the
+# untrimmed bench without mismatch), against which the untrimmed reading scales its samples
+SCHEMATIC_RATE_HZ = 562.31e3
+
 # Integrator (cells/integrator.spice: six 200 fF MIM units) and the window VH - VL
 CAPACITANCE_F = 1.2e-12
 SWING_V = 0.4

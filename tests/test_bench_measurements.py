@@ -28,6 +28,7 @@ trim_ladder = load_bench("trim_ladder")
 resistor = load_bench("resistor")
 trim_error = load_bench("trim_error")
 supply = load_bench("supply")
+untrimmed = load_bench("untrimmed")
 
 OPEN_LOOP_CORE = (CASES / "open_loop_core.spice").read_text()
 SYNTHETIC_TRIM = (CASES / "synthetic_trim_resistor.spice").read_text()
@@ -454,3 +455,50 @@ def test_drift_known_answer():
 def test_drift_refuses(edges):
     with pytest.raises(ValueError):
         supply.drift_pct(edges)
+
+
+# untrimmed reading
+
+def test_untrimmed_nominal_reads_trim_temperature():
+    assert untrimmed.untrimmed_reading(untrimmed.SCHEMATIC_RATE_HZ) == pytest.approx(27.0, abs=0.05)
+
+
+@pytest.mark.parametrize("ratio, expected", [(1.01, 31.2), (0.99, 22.8)])
+def test_untrimmed_reading_known_answer(ratio, expected):
+    # the conversion's slope at 27 C is 0.240 %/K, so 1% of rate is about 4.2 C
+    reading = untrimmed.untrimmed_reading(untrimmed.SCHEMATIC_RATE_HZ * ratio)
+    assert reading == pytest.approx(expected, abs=0.3)
+
+
+def test_untrimmed_reading_scales_by_the_schematic_rate():
+    rate = untrimmed.SCHEMATIC_RATE_HZ
+    assert untrimmed.untrimmed_reading(rate, schematic_rate_hz=rate / 1.01) == pytest.approx(31.2, abs=0.3)
+    assert untrimmed.untrimmed_reading(rate, schematic_rate_hz=rate * 1.01) == pytest.approx(22.8, abs=0.3)
+
+
+@pytest.mark.parametrize("bad", [None, "562e3", float("nan"), float("inf"), -562e3, 0.0])
+def test_untrimmed_reading_refuses(bad):
+    with pytest.raises(ValueError):
+        untrimmed.untrimmed_reading(bad)
+
+
+def test_untrimmed_deck_runs_the_schematic(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ptat_core VDD VSS PBIAS PCAS RTOP RSENSE RBOT\n.ends\n")
+    deck = untrimmed.schematic_deck("/corner/header.spice", cells)
+    lines = deck.splitlines()
+    assert re.search(r"^\.subckt leytherm_core\b", deck, re.MULTILINE | re.IGNORECASE)
+    assert re.search(r"^\.subckt schmitt\b", deck, re.MULTILINE | re.IGNORECASE)
+    assert ".ic v(xleytherm.xcore.xschmitt.xlatch.q)=0" in lines
+    assert ".tran 1n 19u" in lines
+    assert "meas tran t_first when v(out)=$&vhalf rise=2" in lines
+    assert "meas tran t_last when v(out)=$&vhalf rise=10" in lines
+    assert "let rate_hz = 8/(t_last - t_first)" in lines
+    assert lines.count(".end") == 1 and lines[-1] == ".end"
+
+
+def test_untrimmed_deck_refuses_the_drawn_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt leytherm_core VDD VSS PBIAS PCAS VC VL VH UP UPB\n.ends\n")
+    with pytest.raises(RuntimeError):
+        untrimmed.schematic_deck("/corner/header.spice", cells)

@@ -24,7 +24,7 @@ Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 co
 | rate_typical, osc.freq_khz | 475 to 525 kHz | 498.77 | | | met |
 | rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.831 | 1.099 | met |
 | error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 5.33 | -3.01 | -13.33 | open |
-| untrimmed_spread, sigma of 30 samples | 4 C | 4.65 on the extracted core (see the notes below) | | | open |
+| untrimmed_spread, sigma of 30 samples | 4 C | 5.12 on the schematic cells (`signoff sim` of the untrimmed bench, not the CI run) | | | open |
 | trim_step | 0.6% | 0.473 | 0.481 | 0.464 | met |
 | trim_range_up / trim_range_down | 25% each | 31.9 / 25.6 | 33.0 / 26.1 | 30.9 / 25.1 | met |
 | supply_sensitivity | 0.5% | 0.281 | 0.137 | 0.255 | met |
@@ -34,9 +34,8 @@ Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 co
 | core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.416 | 0.449 | 0.309 | met |
 | model and counter rows | | not built | | | open |
 
-Three rows need more words than the table holds:
+Two rows need more words than the table holds:
 
-- untrimmed_spread is run on the extracted core, while the row names the schematic, on which it fails too.
 - ptat_startup fails at ss_cold at -40 and 125 C, where the core-only start-up is 7.45% and 2.18% off (core_startup_settle). The startup bench averages the current over four whole periods from 30 us, which is not the current 20 us after the ramp. At ss_cold it gives no value at -40 C, where the first OUT edge after 30 us comes at 34.6 us and four periods do not fit in the run, and 0.975% at 125 C.
 - core_loop_stability is not measured on the macro's own PBIAS load. The core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it. On the macro's own load the row fails at ss_cold and at tt, 27 C.
 
