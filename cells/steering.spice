@@ -13,8 +13,9 @@ XMPBB NB2 PBIAS NB1 VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=20 ad=1.74 as=1.74 pd=
 XMPBC NBIAS PCAS NB2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * the cascode puts XMNB at the sink's VDS
 XMNBC NBIAS NCAS NBM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* L=4: low lambda, sink matching
-XMNB NBM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 360 um2 a side: the sink mirror runs near weak inversion, and at w=10 l=4 its mismatch
+* set 2.2% sigma of sink current, the largest share of the untrimmed spread
+XMNB NBM NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * NMOS cascode bias, a strongly inverted diode above VSS
 * unit, upper half
@@ -36,7 +37,7 @@ XMPSC PO PCAS PS2 VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.5
 
 * PTAT sink
 * matches XMNB
-XMNS NS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMNS NS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=12 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * small lvt cascode: little charge at each flip, and room at VL
 XMNC NO NCAS NS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -178,6 +178,11 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - high
      - UP and UPB from Q and QB through two inverters each.
      - ``latch``: break before make, 54 to 199 ps. ``supply`` as in 12.
+   * - 23
+     - Untrimmed sigma 5.75 C on the schematic: the sink's weak-inversion NMOS mirror gave 2.2% of sink current.
+     - high
+     - Sink mirror w=30 l=12, nine times the area.
+     - ``untrimmed`` on the schematic cells, 30 samples: 5.12 C before, 3.57 C after (``signoff sim``).
 
 Cases of the second review of the plan
 --------------------------------------

@@ -790,8 +790,10 @@ def core_bands(d):
                             high.mos("XCD1", 6.72))
     high_native = high.group(high.mos("XM8 XM6 XM6 XM8", 5))
     low_pair = Group([(0.0, [low["long_pair"]])])
-    sink = steer.group(steer.mos("dummy XMNB XMNS XMNS XMNB dummy", 5), steer.mos("XMNBC", 2), steer.mos("XMNC", 2),
-                       steer.mos("XMNN", 1), steer.mos("XMSPC XMSPD", 0.42), steer.mos("XMSNC XMSND", 0.42))
+    # the sink mirror as a cross-coupled quad under its cascodes, each line sharing its VSS strip
+    sink = Group([(0.0, [steer.mos("XMNBC", 2), steer.mos("XMNC", 2), steer.mos("XMNN", 1),
+                         steer.mos("XMSPC XMSPD", 0.42), steer.mos("XMSNC XMSND", 0.42)]),
+                  (None, [steer.mos("XMNB XMNS", 15, "d")]), (None, [steer.mos("XMNS XMNB", 15, "d")])], bars=[1])
     followers = steer.group(steer.mos("dummy XMNTL XMFBN dummy", 1), steer.mos("XMNSB", 1),
                             steer.mos("XMDMB XMDMA", 1), steer.mos("XMDS", 2), steer.mos("XMNPA XMNPB", 4))
     bias_n = bias.group(bias.mos("dummy XMND dummy", 4), bias.mos("dummy XMNC dummy", 2.5))

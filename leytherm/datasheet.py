@@ -17,11 +17,11 @@ TRIM_TEMP_C = 27.0
 # charge beyond C times the swing that the macro draws from VC a half period. Both are the
 # macro's own (lag_sum_ns and implied_charge_fc of the macro_lag bench at tt: the extracted
 # core with res_xhigh_po's temperature coefficient restored, 1.2 pF integrator, 1 ns steps at
-# reltol 1e-4, fitted to the rates at codes 32, 64 and 96 within 0.092%). The fitted lag is
-# shorter than the time from a tap crossing to the UP edge (199 ns at 27 C), because VC keeps
+# reltol 1e-4, fitted to the rates at codes 32, 64 and 96 within 0.087%). The fitted lag is
+# shorter than the time from a tap crossing to the UP edge (197.5 ns at 27 C), because VC keeps
 # moving while the steering turns over, and the difference shows up as charge.
-TYPICAL_LAG_NS = {-40.0: 143.29, 27.0: 146.30, 125.0: 149.06}
-TYPICAL_CHARGE_FC = {-40.0: 205.85, 27.0: 200.88, 125.0: 198.99}
+TYPICAL_LAG_NS = {-40.0: 128.61, 27.0: 138.86, 125.0: 148.52}
+TYPICAL_CHARGE_FC = {-40.0: 221.54, 27.0: 210.78, 125.0: 203.95}
 
 # The schematic comparator's own typical curves (comparator bench at tt: lag_l_ns + lag_h_ns
 # and charge_l_fc + charge_h_fc), against which the comparator rows judge each corner's change

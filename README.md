@@ -24,7 +24,7 @@ Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 co
 | rate_typical, osc.freq_khz | 475 to 525 kHz | 498.77 | | | met |
 | rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.831 | 1.099 | met |
 | error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 5.33 | -3.01 | -13.33 | open |
-| untrimmed_spread, sigma of 30 samples | 4 C | 5.12 on the schematic cells (`signoff sim` of the untrimmed bench, not the CI run) | | | open |
+| untrimmed_spread, sigma of 30 samples | 4 C | 3.57 on the schematic cells (`signoff sim` of the untrimmed bench, not the CI run) | | | met |
 | trim_step | 0.6% | 0.473 | 0.481 | 0.464 | met |
 | trim_range_up / trim_range_down | 25% each | 31.9 / 25.6 | 33.0 / 26.1 | 30.9 / 25.1 | met |
 | supply_sensitivity | 0.5% | 0.281 | 0.137 | 0.255 | met |

@@ -43,7 +43,7 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Output rate | tt, 1.8 V, 27 C, code 64 | 498.8 kHz | 475 to 525 kHz | osc |
 | Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.998 / 0.831 / 1.099 | 0.7 to 1.4 | osc |
 | Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 5.33 C (tt, 125 C), -3.01 C (ss_cold), -13.33 C (ff_hot) | ±4 C | trim_error |
-| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 5.12 C (`signoff sim` of the untrimmed bench) | 4 C | untrimmed |
+| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 3.57 C (`signoff sim` of the untrimmed bench) | 4 C | untrimmed |
 | Largest trim step | 27 C, every corner | 0.481% | 0.6% | trim_ladder |
 | Trim range up / down from code 64 | 27 C, worst corner | +30.9% / -25.1% | 25% each | trim_ladder |
 | Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.28% / 0.14% / 0.25% | 0.5% | supply |
@@ -53,7 +53,7 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Core loop phase margin | every corner, -40 and 125 C | not measured on the macro's own PBIAS load; the core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it | | core_loop |
 | Core current | tt, code 64 | 0.80 uA | | core_op |
 | Comparator current | tt, 27 C | 8.16 uA | | comparator |
-| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 143.3 / 146.3 / 149.1 ns, 205.9 / 200.9 / 199.0 fC | | macro_lag, single-bench run |
+| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 128.6 / 138.9 / 148.5 ns, 221.5 / 210.8 / 204.0 fC | | macro_lag, single-bench run |
 | Current lost by the open tap switches | 125 C, worst corner | 0.047% | | resistor |
 | Drawn core area | leytherm_core | 40974 um2 | | signoff/leytherm_core.toml |
 

@@ -178,3 +178,30 @@ After the latch change, macro_lag at its 5 ns step fitted 137.2 ns and 205.3 fC 
 ## Untrimmed samples stopped on a res_xhigh_po error
 
 With the redrawn core two of the 30 untrimmed samples stopped before the transient: the first plain Newton step of the operating point took an extracted res_xhigh_po body out of its range ("out of range for ^"), and ngspice reported it as an error before gmin stepping found the point. The untrimmed deck now goes straight to gmin stepping (`noopiter`). Two samples that had run before gave the same rate to ten digits that way.
+
+## Untrimmed spread on the schematic
+
+The untrimmed bench first ran the extracted core, which signoff hands to every whole-circuit deck, although the row names the schematic. It is now a command bench that lists the leaf cells and leaves leytherm_core out, so it builds the macro from the schematic core and schmitt. It starts from the operating point with VC at 0.6 V and the latch set to UP low, because a balanced latch can sit still in a noiseless transient. It reads eight periods from the second OUT edge at a 1 ns step and reltol 1e-4, and scales each rate by the nominal schematic rate before the datasheet conversion at code 64, whose slope at 27 C is 0.240%/K. So 4 C of reading sigma allows 0.96% of rate sigma.
+
+To find the shares, a probe deck ran 30 mismatch samples of the schematic macro at tt, 27 C (res_xhigh_po not restored). It read the rate over eight periods after 12 us, the core current, the source and sink currents on the ramps, the ramp slopes, the taps and VC's extremes, and split the period's log into its terms:
+
+| Term | Sigma of the period's log |
+|---|---|
+| Whole rate | 1.19% (563.8 kHz mean) |
+| Core current | 0.41% |
+| Source copy against the core | 0.15% |
+| Sink copy against the core | 1.10% (sink current 2.2% sigma) |
+| Integrator and wiring capacitance | 0.10% |
+| Divider taps | 0.11% |
+| Swing beyond the taps (comparator offsets, lag and charge) | 0.68% (2.3 and 2.2 mV sigma of overshoot at VH and VL) |
+
+The terms add to the whole within 0.01%. The same probe read the rate from the second OUT edge within 0.009% of the rate after 12 us in every sample, which is why the bench now reads from the second edge.
+
+The sink was the cause. Its NMOS mirror (XMNB, XMNS, nfet_01v8 w=10 l=4 at 0.8 uA) runs near weak inversion, where its threshold mismatch reaches the current almost undivided. Both devices are now w=30 l=12, the same W/L and so the same headroom at VL, with nine times the area. On an operating-point bench of the steering cell (30 seeds, tt, 27 C) the sink against the source went from 1.43% to 0.62% sigma. The steering bench at the nine corner and temperature points gives a systematic sink-to-source error of -0.006 to -0.09% (-0.13 to -0.22% before), with -0.62% at ss_cold, 27 C and -0.66% at tt, 1.62 V, as before the change. Its waveforms at ss_cold, -40 C and ff_hot, 125 C show NS flat over the whole window.
+
+The quad was first placed in a row of its own, two bands away from its cascodes. The drawn core's core_supply_sensitivity then read 0.839% at ss_cold and 0.523% at tt (schematic 0.119% at ss_cold). Moved under its cascodes in the sink group, with a tap bar between its lines for Magic's LU.2, it reads 0.453% (tt), 0.256% (ss_cold) and 0.444% (ff_hot), and the core is 43904 um2 (40974 um2 before the change).
+
+The untrimmed bench itself (`signoff sim` at tt, 30 samples) read 5.12 C (rate sigma 1.21%) on the macro before the change and 3.57 C (0.85%) after it; in that second run the first 12 samples still read after 12 us. What remains is mostly the comparator's swing beyond the taps and the core amplifier's offset.
+
+The drawn core changed with the quad, and its comparator with it: macro_lag at tt now gives crossing lags of 107.6 ns (VL) and 89.9 ns (VH) at 27 C, against 102.5 and 96.1 ns before, and the rate at code 64 fell from 496.96 to 494.54 kHz. The conversion's lag and charge were fitted again: 128.6, 138.9 and 148.5 ns and 221.5, 210.8 and 204.0 fC at -40, 27 and 125 C (residual under 0.087%).
+

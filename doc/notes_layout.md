@@ -26,7 +26,7 @@ A MIM has its capm under a met4 plate with a via3 array, a met3 bottom plate 0.1
 | threshold_low M6/M8 | one diffusion M6 M8 M8 M6 at w = 2, L = 20 |
 | steering units at PBIAS | B and N stacks in one diffusion sharing VDD, S stack beside it, dummies at both ends of the array |
 | steering fifth units | the same arrangement at w = 1.2 |
-| steering sink pair XMNB/XMNS | dummy, B S S B, dummy at w = 5 |
+| steering sink pair XMNB/XMNS | cross-coupled quad under the sink cascodes: B S over S B at w = 15, L = 12, each line sharing its VSS strip, with a tap bar between the lines |
 | comparator bias copies at PBC | XMLB XMLA XMPA XMPB in one diffusion sharing VDD, XMHA XMHB beside it, dummies at the ends of each |
 | comparator bias half unit, NBC diode and copy | each with a dummy at both ends |
 | threshold_high and threshold_low IB mirrors | the unit copies in one diffusion sharing VSS, dummies at both ends |
@@ -69,6 +69,8 @@ The extracted rate is about 12% under the schematic's, because the wiring slows 
 | Magic LU.3 on XPDL/XPR | a 31 um stack left the middle of its 20 um fingers 15.5 um from the ring | stacks kept under 30 um, the tall diffusion next to the ring |
 | via.1a_b and via.2 at spines | a spine's via stack overlapped a stub via of its own net | spines keep 0.5 um from every stub |
 | core_supply: UP rise 7 not found | the period is 2.6 us at tt, longer than assumed | longer run, edges 3 and 9 |
+| core_supply_sensitivity 0.839% at ss_cold (0.523% at tt) | the enlarged sink mirror (w = 30, L = 12) was first placed in a row of its own, two bands from its cascodes, and its gate and drain wiring crossed the comparator's channels | the quad sits under its cascodes in the sink group: 0.453% (tt), 0.256% (ss_cold), 0.444% (ff_hot) |
+| Magic LU.2 in the sink group | the quad's outer line sat over 15 um from a tap | a tap bar between the quad's lines |
 
 Attempts on core_supply_sensitivity with the extracted layout:
 
