@@ -17,26 +17,26 @@ The analog blocks are transistors and kit devices, the core that holds the compa
 
 ## Results
 
-Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit 18f1d46 (later commits change documents only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
+Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit 0122eb8 (later commits change documents only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| rate_typical, osc.freq_khz | 475 to 525 kHz | 498.77 | | | met |
-| rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.998 | 0.831 | 1.099 | met |
-| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 5.33 | -3.01 | -13.33 | open |
-| untrimmed_spread, sigma of 30 samples | 4 C | 3.57 on the schematic cells (`signoff sim` of the untrimmed bench, not the CI run) | | | met |
-| trim_step | 0.6% | 0.473 | 0.481 | 0.464 | met |
-| trim_range_up / trim_range_down | 25% each | 31.9 / 25.6 | 33.0 / 26.1 | 30.9 / 25.1 | met |
-| supply_sensitivity | 0.5% | 0.281 | 0.137 | 0.255 | met |
-| ptat_startup, -40 and 125 C | 1% | 0.038, 0.172 | fails (see the notes below) | 0.073, 0.048 | open |
-| power | 36 uW | 30.37 | | | met |
+| rate_typical, osc.freq_khz | 475 to 525 kHz | 495.05 | | | met |
+| rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.990 | 0.820 | 1.095 | met |
+| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 5.29 | 5.51 | -10.35 | open |
+| untrimmed_spread, sigma of 30 samples on the schematic cells | 4 C | 3.54 | | | met |
+| trim_step | 0.6% | 0.476 | 0.484 | 0.468 | met |
+| trim_range_up / trim_range_down | 25% each | 32.3 / 25.8 | 33.4 / 26.2 | 31.4 / 25.3 | met |
+| supply_sensitivity | 0.5% | 0.389 | 0.170 | 0.348 | met |
+| ptat_startup, -40 and 125 C | 1% | 0.261, 0.158 | fails (see the notes below) | 0.094, 0.039 | open |
+| power | 36 uW | 30.42 | | | met |
 | replica_loop_stability, L and H | 45 deg | 56.96 worst of all corners | | | met |
-| core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.416 | 0.449 | 0.309 | met |
+| core_supply_sensitivity (drawn core, 27 C) | 0.5% | 0.453 | 0.256 | 0.444 | met |
 | model and counter rows | | not built | | | open |
 
 Two rows need more words than the table holds:
 
-- ptat_startup fails at ss_cold at -40 and 125 C, where the core-only start-up is 7.45% and 2.18% off (core_startup_settle). The startup bench averages the current over four whole periods from 30 us, which is not the current 20 us after the ramp. At ss_cold it gives no value at -40 C, where the first OUT edge after 30 us comes at 34.6 us and four periods do not fit in the run, and 0.975% at 125 C.
+- ptat_startup fails at ss_cold, -40 C, where the core-only start-up is 7.45% off (core_startup_settle, 2.18% at ss_cold, 125 C). The startup bench averages the current over four whole periods from 30 us, which is not the current 20 us after the ramp. At ss_cold it gives no value at -40 C, where four periods from the first OUT edge after 30 us do not fit in the run, and 0.947% at 125 C.
 - core_loop_stability is not measured on the macro's own PBIAS load. The core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it. On the macro's own load the row fails at ss_cold and at tt, 27 C.
 
 Project rows from the plan and its reviews (worst over the row's temperatures):
@@ -53,11 +53,11 @@ Project rows from the plan and its reviews (worst over the row's temperatures):
 | comparator_lag_supply, crossing supply L / H | 3 ns, 0.3 mV | met, 1.12 ns, 0.003 / 0.041 mV worst | | |
 | comparator_charge, comparator_current | ±2 fC, 14 uA | met, 1.16 fC worst, 8.16 uA | | |
 | comparator_delay_low / high | 0 to 5 ns | 57.8 to 77.7 / 44.9 to 55.7 ns over the corners (open) | | |
-| comparator_kick_low / high | 1 mV | 0.064 / 0.206 | 0.127 / 0.558 | 0.662 / 0.053 |
+| comparator_kick_low / high | 1 mV | met at every corner: 0.224 to 0.346 / 0.106 to 0.280 | | |
 | phase_break_before_make, -40 / 27 / 125 C | 0 ps | 79.9 / 71.3 / 61.1 | 97.6 / 86.1 / 71.1 | 69.5 / 62.4 / 54.5 |
-| core_ripple | 0.1% | 0.144 (open) | 0.848 (open) | 0.120 (open) |
-| dump_source_flip / dump_sink_flip, -40 and 125 C | 20 mV | 44.1, 61.0 / 42.6, 73.5 | 45.7, 62.2 / 66.3, 84.1 | 45.1, 63.4 / 42.2, 79.5 |
-| trim_ladder_confirmation | 0.25% | 0.180 | 0.69 (open) | 0.48 (open) |
+| core_ripple | 0.1% | 0.136 (open) | 0.463 (open) | 0.122 (open) |
+| dump_source_flip / dump_sink_flip, -40 and 125 C | 20 mV | 46.7 to 67.4 / 39.1 to 80.9 over the corners (open) | | |
+| trim_ladder_confirmation | 0.25% | 0.252 (open) | 0.608 (open) | 0.893 (open) |
 
 The drawn core, `leytherm_core` (comparator and steering), is DRC-clean in the KLayout deck and in Magic, matches its schematic in netgen LVS, and measures 40974 um2 (`leytherm_core.area_um2`). The two planted faults are caught: a replica device drawn wider (`tests/faults/replica_mismatch.patch`) fails comparator_crossing_high (-29.2 mV at ff_hot), and replica drain contacts left out of the drawing (`tests/faults/replica_drain_contact.patch`) fail LVS.
 
@@ -75,7 +75,7 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 
 `.ci/run` installs the Debian packages it needs when they are missing and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
 
-Wall time of each bench in that run, in minutes: the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply and trim_ladder each run three or four ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 58.9 minutes on 8 cores (the macro's spec check 58.5 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, and trim_ladder, the last to finish, took 41 minutes.
+Wall time of each bench in the clean-clone run of commit 18f1d46, in minutes (the run of 0122eb8, with the untrimmed bench on the schematic cells at a 1 ns step, took about 75 minutes in all, and its bench times were not tabulated): the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply and trim_ladder each run three or four ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 58.9 minutes on 8 cores (the macro's spec check 58.5 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, and trim_ladder, the last to finish, took 41 minutes.
 
 | Bench | Runs | Longest | Sum |
 |---|---|---|---|

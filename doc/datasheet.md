@@ -40,14 +40,14 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 
 | Parameter | Condition | Value | Specification | Source |
 |---|---|---|---|---|
-| Output rate | tt, 1.8 V, 27 C, code 64 | 498.8 kHz | 475 to 525 kHz | osc |
-| Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.998 / 0.831 / 1.099 | 0.7 to 1.4 | osc |
-| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 5.33 C (tt, 125 C), -3.01 C (ss_cold), -13.33 C (ff_hot) | ±4 C | trim_error |
-| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 3.57 C (`signoff sim` of the untrimmed bench) | 4 C | untrimmed |
-| Largest trim step | 27 C, every corner | 0.481% | 0.6% | trim_ladder |
-| Trim range up / down from code 64 | 27 C, worst corner | +30.9% / -25.1% | 25% each | trim_ladder |
-| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.28% / 0.14% / 0.25% | 0.5% | supply |
-| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold at both temperatures (core-only start-up 7.45% and 2.18%); the startup bench's four-period average from 30 us is not the current at 20 us, and gives no value at ss_cold, -40 C; 0.04 to 0.17% at tt and ff_hot | 1% | startup, core_startup |
+| Output rate | tt, 1.8 V, 27 C, code 64 | 495.1 kHz | 475 to 525 kHz | osc |
+| Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.990 / 0.820 / 1.095 | 0.7 to 1.4 | osc |
+| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 5.29 C (tt, 125 C), 5.51 C (ss_cold, 125 C), -10.35 C (ff_hot, 125 C) | ±4 C | trim_error |
+| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 3.54 C | 4 C | untrimmed |
+| Largest trim step | 27 C, every corner | 0.484% | 0.6% | trim_ladder |
+| Trim range up / down from code 64 | 27 C, worst corner | +31.4% / -25.3% | 25% each | trim_ladder |
+| Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.39% / 0.17% / 0.35% | 0.5% | supply |
+| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold, -40 C (core-only start-up 7.45%; the startup bench gives no value there); 0.947% at ss_cold, 125 C; 0.04 to 0.26% at tt and ff_hot | 1% | startup, core_startup |
 | Power from VDD and VREF | tt, 1.8 V, 27 C | 30.4 uW | 36 uW | power |
 | Replica loop phase margin | every corner, VL and VH | 56.96 deg or more | 45 deg | replica_loop |
 | Core loop phase margin | every corner, -40 and 125 C | not measured on the macro's own PBIAS load; the core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it | | core_loop |
@@ -55,7 +55,7 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Comparator current | tt, 27 C | 8.16 uA | | comparator |
 | Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 128.6 / 138.9 / 148.5 ns, 221.5 / 210.8 / 204.0 fC | | macro_lag, single-bench run |
 | Current lost by the open tap switches | 125 C, worst corner | 0.047% | | resistor |
-| Drawn core area | leytherm_core | 40974 um2 | | signoff/leytherm_core.toml |
+| Drawn core area | leytherm_core | 43904 um2 | | signoff/leytherm_core.toml |
 
 ## Curves
 

@@ -195,7 +195,7 @@ To find the shares, a probe deck ran 30 mismatch samples of the schematic macro 
 | Divider taps | 0.11% |
 | Swing beyond the taps (comparator offsets, lag and charge) | 0.68% (2.3 and 2.2 mV sigma of overshoot at VH and VL) |
 
-The terms add to the whole within 0.01%. The same probe read the rate from the second OUT edge within 0.009% of the rate after 12 us in every sample, which is why the bench now reads from the second edge.
+The terms add to the whole within 0.01%. The swing term is mostly the comparator's offsets: the comparator_offset rows' 2.04 and 2.09 mV sigma (10 samples, last CI run) give 2.9 mV on a 450 mV swing, 0.65%, against 3.2 mV (0.70%) of overshoot sigma in the probe. That leaves about 1.2 mV, some 0.27% of rate, for the lag and the charge drawn from VC. The two come from different samples, so this split is an estimate. The same probe read the rate from the second OUT edge within 0.009% of the rate after 12 us in every sample, which is why the bench now reads from the second edge.
 
 The sink was the cause. Its NMOS mirror (XMNB, XMNS, nfet_01v8 w=10 l=4 at 0.8 uA) runs near weak inversion, where its threshold mismatch reaches the current almost undivided. Both devices are now w=30 l=12, the same W/L and so the same headroom at VL, with nine times the area. On an operating-point bench of the steering cell (30 seeds, tt, 27 C) the sink against the source went from 1.43% to 0.62% sigma. The steering bench at the nine corner and temperature points gives a systematic sink-to-source error of -0.006 to -0.09% (-0.13 to -0.22% before), with -0.62% at ss_cold, 27 C and -0.66% at tt, 1.62 V, as before the change. Its waveforms at ss_cold, -40 C and ff_hot, 125 C show NS flat over the whole window.
 
@@ -205,3 +205,5 @@ The untrimmed bench itself (`signoff sim` at tt, 30 samples) read 5.12 C (rate s
 
 The drawn core changed with the quad, and its comparator with it: macro_lag at tt now gives crossing lags of 107.6 ns (VL) and 89.9 ns (VH) at 27 C, against 102.5 and 96.1 ns before, and the rate at code 64 fell from 496.96 to 494.54 kHz. The conversion's lag and charge were fitted again: 128.6, 138.9 and 148.5 ns and 221.5, 210.8 and 204.0 fC at -40, 27 and 125 C (residual under 0.087%).
 
+
+In the clean-clone CI run of this change, error_after_trim at ss_cold, 125 C read 5.51 C (the core offset -3 sigma case with 0.72 steps of residue; nominal die 2.47 C), where it read -3.01 C before, so the row no longer holds at ss_cold. The crossing lags moved by under 7 ns, while the fitted lag at -40 C moved by 15 ns and the charge by 16 fC. That suggests the fit's split of lag and charge moved most of the curve, but it was not tested, and the fit has not been reworked.
