@@ -197,7 +197,7 @@ To find the shares, a probe deck ran 30 mismatch samples of the schematic macro 
 
 The terms add to the whole within 0.01%. The swing term is mostly the comparator's offsets: the comparator_offset rows' 2.04 and 2.09 mV sigma (10 samples, last CI run) give 2.9 mV on a 450 mV swing, 0.65%, against 3.2 mV (0.70%) of overshoot sigma in the probe. That leaves about 1.2 mV, some 0.27% of rate, for the lag and the charge drawn from VC. The two come from different samples, so this split is an estimate. The same probe read the rate from the second OUT edge within 0.009% of the rate after 12 us in every sample, which is why the bench now reads from the second edge.
 
-The sink was the cause. Its NMOS mirror (XMNB, XMNS, nfet_01v8 w=10 l=4 at 0.8 uA) runs near weak inversion, where its threshold mismatch reaches the current almost undivided. Both devices are now w=30 l=12, the same W/L and so the same headroom at VL, with nine times the area. On an operating-point bench of the steering cell (30 seeds, tt, 27 C) the sink against the source went from 1.43% to 0.62% sigma. The steering bench at the nine corner and temperature points gives a systematic sink-to-source error of -0.006 to -0.09% (-0.13 to -0.22% before), with -0.62% at ss_cold, 27 C and -0.66% at tt, 1.62 V, as before the change. Its waveforms at ss_cold, -40 C and ff_hot, 125 C show NS flat over the whole window.
+The sink was the cause. Its NMOS mirror (XMNB, XMNS, nfet_01v8 w=10 l=4 at 0.8 uA) runs near weak inversion, where its threshold mismatch reaches the current almost undivided. Both devices are now w=30 l=12, the same W/L and so the same headroom at VL, with nine times the area. On an operating-point bench of the steering cell (30 seeds, tt, 27 C) the sink against the source went from 1.43% to 0.62% sigma. The steering bench at the nine corner and temperature points gives a systematic sink-to-source error of +0.01 to -0.09% (-0.13 to -0.23% before), with -0.62% at ss_cold, 27 C and -0.66% at tt, 1.62 V, as before the change. Its waveforms at ss_cold, -40 C and ff_hot, 125 C show NS flat over the whole window.
 
 The quad was first placed in a row of its own, two bands away from its cascodes. The drawn core's core_supply_sensitivity then read 0.839% at ss_cold and 0.523% at tt (schematic 0.119% at ss_cold). Moved under its cascodes in the sink group, with a tap bar between its lines for Magic's LU.2, it reads 0.453% (tt), 0.256% (ss_cold) and 0.444% (ff_hot), and the core is 43904 um2 (40974 um2 before the change).
 
