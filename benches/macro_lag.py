@@ -1,9 +1,11 @@
 """Comparator lag and charge of the whole macro, as the conversion carries them: the lag sum
-and the charge beyond C times the swing that fit the rates at codes 32, 64 and 96, with
-res_xhigh_po's temperature coefficient restored (run at tt, -40, 27 and 125 C)."""
+and the charge beyond C times the swing that fit the rates at codes 8, 32, 64, 96 and 120 (the
+span the trim reaches at the corners), with res_xhigh_po's temperature coefficient restored
+(run at tt, -40, 27 and 125 C)."""
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,7 +14,7 @@ from leytherm.conversion import fit_lag_charge  # noqa: E402
 from leytherm.part import CONVERGED_RELTOL, CONVERGED_STEP, NOMINAL, Part  # noqa: E402
 from leytherm.resistors import res_corner, restore_xhigh  # noqa: E402
 
-CODES = (32, NOMINAL, 96)
+CODES = (8, 32, NOMINAL, 96, 120)
 
 
 def main():
@@ -22,14 +24,16 @@ def main():
     restored = workdir / "cells_restored.spice"
     restored.write_text(restore_xhigh(netlist.read_text(), temp_c, corner))
 
-    rates = {}
-    # converged numerics: the fit turns a few tenths of a percent of rate error into lag and charge
-    with Part(header, restored, workdir, "lag", step=CONVERGED_STEP, reltol=CONVERGED_RELTOL) as part:
-        for code in CODES:
-            if code == NOMINAL:
-                rates[code], lag_l, lag_h = part.lags(temp_c, code)
-            else:
-                rates[code] = part.rate(temp_c, code)
+    # converged numerics: the fit turns a few tenths of a percent of rate error into lag and
+    # charge. Each code is a die of its own, in its own ngspice session, side by side.
+    def run(code):
+        with Part(header, restored, workdir, f"lag_{code}", step=CONVERGED_STEP, reltol=CONVERGED_RELTOL) as part:
+            return part.lags(temp_c, code) if code == NOMINAL else (part.rate(temp_c, code),)
+
+    with ThreadPoolExecutor(max_workers=len(CODES)) as pool:
+        results = dict(zip(CODES, pool.map(run, CODES)))
+    rates = {code: result[0] for code, result in results.items()}
+    lag_l, lag_h = results[NOMINAL][1:]
     for code, rate in rates.items():
         print(f"freq_khz_code_{code} = {rate / 1e3:.4f}")
 

@@ -17,11 +17,13 @@ TRIM_TEMP_C = 27.0
 # charge beyond C times the swing that the macro draws from VC a half period. Both are the
 # macro's own (lag_sum_ns and implied_charge_fc of the macro_lag bench at tt: the extracted
 # core with res_xhigh_po's temperature coefficient restored, 1.2 pF integrator, 1 ns steps at
-# reltol 1e-4, fitted to the rates at codes 32, 64 and 96 within 0.087%). The fitted lag is
-# shorter than the time from a tap crossing to the UP edge (197.5 ns at 27 C), because VC keeps
-# moving while the steering turns over, and the difference shows up as charge.
-TYPICAL_LAG_NS = {-40.0: 128.61, 27.0: 138.86, 125.0: 148.52}
-TYPICAL_CHARGE_FC = {-40.0: 221.54, 27.0: 210.78, 125.0: 203.95}
+# reltol 1e-4, fitted to the rates at codes 8, 32, 64, 96 and 120, the span the trim reaches
+# at the corners; the periods bend away from the fitted line by up to 0.13%, 0.10% and 0.21% at
+# -40, 27 and 125 C). The fitted lag is shorter than the time from a tap crossing to the UP
+# edge (197.5 ns at 27 C), because VC keeps moving while the steering turns over, and the
+# difference shows up as charge.
+TYPICAL_LAG_NS = {-40.0: 130.43, 27.0: 139.20, 125.0: 147.62}
+TYPICAL_CHARGE_FC = {-40.0: 219.84, 27.0: 210.88, 125.0: 205.76}
 
 # The schematic comparator's own typical curves (comparator bench at tt: lag_l_ns + lag_h_ns
 # and charge_l_fc + charge_h_fc), against which the comparator rows judge each corner's change

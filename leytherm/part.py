@@ -8,10 +8,18 @@ from . import spice
 NOMINAL = 64
 # unit MIMs of cells/integrator.spice, each scaled by Part.rate
 INTEGRATOR_UNITS = 6
-# 5 ns steps: against 2 ns the rate moves 0.2% (osc at tt on the extracted core), at under
-# half the run time. The run lasts about 6.5 periods of 85% of the PTAT rate at the
-# temperature, and twice that if OUT gave too few edges (a code far from the nominal).
+# 5 ns steps at reltol 1e-5. Over five 4-period windows from the 2nd to the 22nd OUT edge
+# (code 64, ff_hot, 27 C, res_xhigh_po restored) the rate held within 635.961 to 635.964 kHz;
+# 2 ns at reltol 1e-4 gave 635.956 to 635.969, 1 ns at 1e-4 635.996 to 635.998 and 1 ns at
+# 1e-5 635.928 to 635.932, taking 1.04, 1.66 and 1.97 times as long (four runs side by side,
+# 379 s for 45 us at 5 ns and 1e-5). At 5 ns and reltol 1e-4
+# the same windows wandered from 636.0 to 638.0 kHz, and at the default reltol the rate read
+# 0.28% (tt) and 0.51% (ff_hot) high, by an amount that follows the rate, so a trim from
+# code 64 to code 7 missed its target by a step. The run lasts about 6.5 periods of 85% of
+# the PTAT rate at the temperature, and twice that if OUT gave too few edges (a code far
+# from the nominal).
 STEP = "5n"
+RELTOL = 1e-5
 # Converged numerics: at a 1 ns step and reltol 1e-4 gear and trapezoidal integration give
 # the same rate within 0.02%. At 5 ns and the default reltol a rate reads a few tenths of a
 # percent off, by an amount that moves with the rate and the supply.
@@ -98,11 +106,10 @@ def whole_circuit(header, netlist):
 class Part:
     """One simulated die: code, integrator scale and temperature are set before each rate."""
 
-    def __init__(self, header, netlist, workdir, name, step=STEP, reltol=None):
+    def __init__(self, header, netlist, workdir, name, step=STEP, reltol=RELTOL):
         self.session = spice.Session(whole_circuit(header, netlist), workdir, name)
         self.step = step
-        if reltol is not None:
-            self.session.command(f"option reltol={reltol}")
+        self.session.command(f"option reltol={reltol}")
         self.session.command("save v(out) v(vdd)")
         names = [f"c_{unit}" for unit in range(INTEGRATOR_UNITS)]
         lines = [f"let c_{unit} = @c.xleytherm.xint.xc{unit}.c1[capacitance]\nprint c_{unit}"

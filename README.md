@@ -99,7 +99,7 @@ Wall time of each bench in the clean-clone run of commit 18f1d46, in minutes (th
 | untrimmed | 30 | 2.7 | 42.5 |
 | core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 8.5 for the whole check |
 
-macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 15 minutes at its 1 ns steps).
+macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 15 minutes at its 1 ns steps, with each temperature's five codes in ngspice sessions side by side).
 
 ## Blocks
 
@@ -129,7 +129,7 @@ macro_lag, which gives the conversion its lag and charge, has no row and is run 
 
 ## Trim and conversion
 
-`leytherm/trim.py` takes one count of OUT rising edges, taken in a window of 160000 cycles of the 8 MHz bench clock at a known temperature, and returns the code that brings the rate closest to the nominal design rate there. It refuses a missing or garbled count and one that no code can reach. `leytherm/conversion.py` turns a count and the stored code back into temperature. A period is 2·(C·ΔV + Q)/I + 2·L, where L is the comparator's lag sum and Q the charge beyond C·ΔV that the macro draws from VC a half period. Both come from the macro itself (the `macro_lag` bench at tt, fitted to the rates at codes 32, 64 and 96). The conversion carries the composite temperature curve of the code's own mix of res_xhigh_po and res_generic_po from the kit's model cards. ngspice drops res_xhigh_po's temperature coefficient, so `trim_error` and `macro_lag` simulate netlists whose res_xhigh_po lengths are rescaled to the card's value at each temperature (`leytherm/resistors.py`), and `trim_error` prints the unrestored error beside the restored one.
+`leytherm/trim.py` takes one count of OUT rising edges, taken in a window of 160000 cycles of the 8 MHz bench clock at a known temperature, and returns the code that brings the rate closest to the nominal design rate there. It refuses a missing or garbled count and one that no code can reach. `leytherm/conversion.py` turns a count and the stored code back into temperature. A period is 2·(C·ΔV + Q)/I + 2·L, where L is the comparator's lag sum and Q the charge beyond C·ΔV that the macro draws from VC a half period. Both come from the macro itself (the `macro_lag` bench at tt, fitted to the rates at codes 8, 32, 64, 96 and 120, the span the trim reaches at the corners). The conversion carries the composite temperature curve of the code's own mix of res_xhigh_po and res_generic_po from the kit's model cards. ngspice drops res_xhigh_po's temperature coefficient, so `trim_error` and `macro_lag` simulate netlists whose res_xhigh_po lengths are rescaled to the card's value at each temperature (`leytherm/resistors.py`), and `trim_error` prints the unrestored error beside the restored one.
 
 ## Layout of the repository
 

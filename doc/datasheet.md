@@ -30,7 +30,7 @@ Leytherm is a die-temperature sensor hard macro for SKY130. Its output OUT toggl
 
 **Comparator.** For each threshold a replica inverter on its tap (VL = VREF/3, VH = 2·VREF/3) sets Vg through its long-channel feedback pair, and the main inverter, a copy of the replica, switches where its output equals Vg. The PMOS half of each threshold runs from a regulated local rail, and a second stage compares the main output with Vg. A set-reset latch gives UP. The comparator has its own bias branch.
 
-**Conversion.** A period is T = 2·(C·ΔV + Q)/I + 2·L. L is the comparator's lag sum (143 to 149 ns) and Q the charge beyond C·ΔV that the macro draws from VC a half period (199 to 206 fC), both fitted to the drawn macro's rates at codes 32, 64 and 96 at tt, at −40, 27 and 125 °C, on 1 ns steps at reltol 1e-4 (`macro_lag`). The conversion assumes that the trim brought the part to the nominal design rate at 27 °C at its code, and carries the composite resistor curve of that code's mix of res_xhigh_po and res_generic_po from the kit's model cards (`leytherm/conversion.py`). Counts are taken over 160000 cycles of 8 MHz (20 ms).
+**Conversion.** A period is T = 2·(C·ΔV + Q)/I + 2·L. L is the comparator's lag sum (130 to 148 ns) and Q the charge beyond C·ΔV that the macro draws from VC a half period (206 to 220 fC), both fitted to the drawn macro's rates at codes 8, 32, 64, 96 and 120 at tt, at −40, 27 and 125 °C, on 1 ns steps at reltol 1e-4 (`macro_lag`). Those periods bend away from the fitted line by up to 0.21% (125 °C), which the two terms cannot follow. The conversion assumes that the trim brought the part to the nominal design rate at 27 °C at its code, and carries the composite resistor curve of that code's mix of res_xhigh_po and res_generic_po from the kit's model cards (`leytherm/conversion.py`). Counts are taken over 160000 cycles of 8 MHz (20 ms).
 
 **Trim procedure.** One count at a known temperature with code 64 gives the code whose predicted rate is closest to the nominal design rate there (`leytherm/trim.py`). A missing or garbled count, or one that no code can reach within half a step, is refused.
 
@@ -53,7 +53,7 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Core loop phase margin | every corner, -40 and 125 C | not measured on the macro's own PBIAS load; the core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it | | core_loop |
 | Core current | tt, code 64 | 0.80 uA | | core_op |
 | Comparator current | tt, 27 C | 8.16 uA | | comparator |
-| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 128.6 / 138.9 / 148.5 ns, 221.5 / 210.8 / 204.0 fC | | macro_lag, single-bench run |
+| Comparator lag sum and charge in the conversion | tt, -40 / 27 / 125 C | 130.4 / 139.2 / 147.6 ns, 219.8 / 210.9 / 205.8 fC | | macro_lag, single-bench run |
 | Current lost by the open tap switches | 125 C, worst corner | 0.047% | | resistor |
 | Drawn core area | leytherm_core | 43904 um2 | | signoff/leytherm_core.toml |
 

@@ -129,6 +129,8 @@ trim_error first built its deck with the schematic leytherm_core and schmitt aft
 
 The first cut's CI took 53 minutes, and the extracted core makes each whole-circuit transient about 1.7 times slower (155 s against 90 s at tt for 22 us at a 2 ns step). The rate benches now step at 5 ns (0.2% off the 2 ns rate, 2.1 times faster), run only as long as six periods need, trim_error runs its three offset cases side by side and trims once a case, and the flip bench reads six flips instead of ten.
 
+A hosted CI run of the cut with the nine-times sink mirror ended in SIGNOFF FAIL on the macro's spec check after 76 minutes, where the local clean-clone run of the same code had ended OPEN; the part of that log that could be read shows only the verdicts. In the local run trim_ladder's ff_hot run took 42.2 of its 45 minutes and supply's ss_cold run 28 of its default 30, so a time-out on a slightly slower machine is the likely cause, though it was not seen. Both benches now have hang guards of twice their longest local run (90 and 60 minutes).
+
 ## VH setpoint slow after power-up
 
 The startup bench at ss_cold, -40 C on the extracted core gave OUT 265% off the forced run's rate after the ramp: until about 34 us the VH threshold reset the latch at VC near 0.55 V, so the macro ran a short cycle between 0.37 and 0.55 V. The VH rail's setpoint (VPREF) stayed near 0.65 V while the gate node of its mirror (PDL, two pfet_01v8_lvt w=40 l=20, about 13 pF of gate) was pulled up with VDD during the ramp and then discharged by one IB copy, about 0.1 uA, which takes some 20 us. On the schematic the same point gave 11.1%.
