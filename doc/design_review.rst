@@ -182,7 +182,7 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - Untrimmed sigma 5.75 C on the schematic: the sink's weak-inversion NMOS mirror gave 2.2% of sink current.
      - high
      - Sink mirror w=30 l=12, nine times the area.
-     - ``untrimmed`` on the schematic cells, 30 samples: 5.12 C before (``signoff sim``), 3.54 C after (CI run).
+     - ``untrimmed`` on the schematic cells, 30 samples: 5.12 C before (``signoff sim``), 3.56 C after (CI run).
 
 Cases of the second review of the plan
 --------------------------------------

@@ -12,17 +12,15 @@ INTEGRATOR_UNITS = 6
 # (code 64, ff_hot, 27 C, res_xhigh_po restored) the rate held within 635.961 to 635.964 kHz;
 # 2 ns at reltol 1e-4 gave 635.956 to 635.969, 1 ns at 1e-4 635.996 to 635.998 and 1 ns at
 # 1e-5 635.928 to 635.932, taking 1.04, 1.66 and 1.97 times as long (four runs side by side,
-# 379 s for 45 us at 5 ns and 1e-5). At 5 ns and reltol 1e-4
-# the same windows wandered from 636.0 to 638.0 kHz, and at the default reltol the rate read
-# 0.28% (tt) and 0.51% (ff_hot) high, by an amount that follows the rate, so a trim from
-# code 64 to code 7 missed its target by a step. The run lasts about 6.5 periods of 85% of
-# the PTAT rate at the temperature, and twice that if OUT gave too few edges (a code far
-# from the nominal).
+# 379 s for 45 us at 5 ns and 1e-5). At 5 ns and reltol 1e-4 the same windows wandered from
+# 636.0 to 638.0 kHz, and at the default reltol the rate at code 64 read 0.21% (tt) and
+# 0.34% (ff_hot) above converged runs of the same netlist, and trims from code 64 missed
+# their targets by up to 1.12 steps. The run lasts about 6.5 periods of 85% of the PTAT rate
+# at the temperature, and twice that if OUT gave too few edges (a code far from the nominal).
 STEP = "5n"
 RELTOL = 1e-5
-# Converged numerics: at a 1 ns step and reltol 1e-4 gear and trapezoidal integration give
-# the same rate within 0.02%. At 5 ns and the default reltol a rate reads a few tenths of a
-# percent off, by an amount that moves with the rate and the supply.
+# Converged numerics for the benches that fit or confirm against the conversion: at a 1 ns
+# step and reltol 1e-4 gear and trapezoidal integration give the same rate within 0.02%.
 CONVERGED_STEP = "1n"
 CONVERGED_RELTOL = 1e-4
 NOMINAL_RATE_HZ = 500e3

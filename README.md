@@ -17,14 +17,14 @@ The analog blocks are transistors and kit devices, the core that holds the compa
 
 ## Results
 
-Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit 0122eb8 (later commits change documents only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
+Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit b44626d (later commits change documents and comments only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | rate_typical, osc.freq_khz | 475 to 525 kHz | 495.05 | | | met |
 | rate_tracks_temperature, osc.ptat_ratio | 0.7 to 1.4 | 0.990 | 0.820 | 1.095 | met |
-| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 5.29 | 5.51 | -10.35 | open |
-| untrimmed_spread, sigma of 30 samples on the schematic cells | 4 C | 3.54 | | | met |
+| error_after_trim, worst of -40/27/125 C, offset and residue cases | ±4 C | 4.74 | 3.88 | -9.60 | open |
+| untrimmed_spread, sigma of 30 samples on the schematic cells | 4 C | 3.56 | | | met |
 | trim_step | 0.6% | 0.476 | 0.484 | 0.468 | met |
 | trim_range_up / trim_range_down | 25% each | 32.3 / 25.8 | 33.4 / 26.2 | 31.4 / 25.3 | met |
 | supply_sensitivity | 0.5% | 0.389 | 0.170 | 0.348 | met |
@@ -57,9 +57,9 @@ Project rows from the plan and its reviews (worst over the row's temperatures):
 | phase_break_before_make, -40 / 27 / 125 C | 0 ps | 79.9 / 71.3 / 61.1 | 97.6 / 86.1 / 71.1 | 69.5 / 62.4 / 54.5 |
 | core_ripple | 0.1% | 0.136 (open) | 0.463 (open) | 0.122 (open) |
 | dump_source_flip / dump_sink_flip, -40 and 125 C | 20 mV | 46.7 to 67.4 / 39.1 to 80.9 over the corners (open) | | |
-| trim_ladder_confirmation | 0.25% | 0.252 (open) | 0.608 (open) | 0.893 (open) |
+| trim_ladder_confirmation | 0.25% | 0.243 | 0.617 (open) | 0.882 (open) |
 
-The drawn core, `leytherm_core` (comparator and steering), is DRC-clean in the KLayout deck and in Magic, matches its schematic in netgen LVS, and measures 40974 um2 (`leytherm_core.area_um2`). The two planted faults are caught: a replica device drawn wider (`tests/faults/replica_mismatch.patch`) fails comparator_crossing_high (-29.2 mV at ff_hot), and replica drain contacts left out of the drawing (`tests/faults/replica_drain_contact.patch`) fail LVS.
+The drawn core, `leytherm_core` (comparator and steering), is DRC-clean in the KLayout deck and in Magic, matches its schematic in netgen LVS, and measures 43904 um2 (`leytherm_core.area_um2`). The two planted faults are caught: a replica device drawn wider (`tests/faults/replica_mismatch.patch`) fails comparator_crossing_high (-29.2 mV at ff_hot), and replica drain contacts left out of the drawing (`tests/faults/replica_drain_contact.patch`) fail LVS.
 
 ![leytherm_core](doc/leytherm_core.png)
 
@@ -75,29 +75,29 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 
 `.ci/run` installs the Debian packages it needs when they are missing and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
 
-Wall time of each bench in the clean-clone run of commit 18f1d46, in minutes (the run of 0122eb8, with the untrimmed bench on the schematic cells at a 1 ns step, took about 75 minutes in all, and its bench times were not tabulated): the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply and trim_ladder each run three or four ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 58.9 minutes on 8 cores (the macro's spec check 58.5 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, and trim_ladder, the last to finish, took 41 minutes.
+Wall time of each bench in the clean-clone run of commit b44626d, in minutes: the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply, trim_ladder, trim_error and macro_lag each run several ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 82.1 minutes on 8 cores (the macro's spec check 81.6 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench, the untrimmed bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, trim_error at 5 ns steps and reltol 1e-5, and trim_ladder, the last to finish, took 42.6 minutes. trim_ladder and supply have hang guards of 90 and 60 minutes, twice their longest run.
 
 | Bench | Runs | Longest | Sum |
 |---|---|---|---|
-| comparator | 12 | 1.3 | 7.4 |
-| comparator_offset | 13 | 0.1 | 1.0 |
-| core_loop | 6 | 1.0 | 4.0 |
+| comparator | 12 | 1.1 | 7.8 |
+| comparator_offset | 13 | 0.1 | 0.8 |
+| core_loop | 6 | 1.0 | 3.8 |
 | core_op | 12 | 1.0 | 7.2 |
-| core_startup | 6 | 4.7 | 24.3 |
-| flip | 6 | 2.6 | 13.7 |
-| kick (at each corner's own temperature) | 3 | 3.3 | 9.8 |
-| latch | 9 | 0.4 | 3.2 |
-| osc | 3 | 2.7 | 7.8 |
-| power | 1 | 4.1 | 4.1 |
+| core_startup | 6 | 4.7 | 23.7 |
+| flip | 6 | 3.2 | 15.3 |
+| kick (at each corner's own temperature) | 3 | 3.4 | 9.8 |
+| latch | 9 | 0.6 | 4.5 |
+| osc | 3 | 2.8 | 7.8 |
+| power | 1 | 3.7 | 3.7 |
 | replica_loop | 3 | 0.1 | 0.2 |
-| resistor | 3 | 0.9 | 2.5 |
-| startup | 6 | 11.3 | 58.3 |
-| supply (27 C, three supplies side by side) | 3 | 27.3 | 69.6 |
-| trim_error | 9 | 12.5 | 84.9 |
-| trim_ladder (four confirmation transients side by side) | 3 | 41.0 | 119.6 |
+| resistor | 3 | 0.8 | 2.2 |
+| startup | 6 | 14.6 | 64.2 |
+| supply (27 C, three supplies side by side) | 3 | 29.5 | 75.6 |
+| trim_error (three offset cases side by side) | 9 | 21.0 | 152.7 |
+| trim_ladder (four confirmation transients side by side) | 3 | 42.6 | 125.3 |
 | trim_switch | 3 | 0.2 | 0.5 |
-| untrimmed | 30 | 2.7 | 42.5 |
-| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 8.5 for the whole check |
+| untrimmed | 30 | 5.8 | 135.6 |
+| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 6.8 for the whole check |
 
 macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 15 minutes at its 1 ns steps, with each temperature's five codes in ngspice sessions side by side).
 

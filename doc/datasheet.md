@@ -42,8 +42,8 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 |---|---|---|---|---|
 | Output rate | tt, 1.8 V, 27 C, code 64 | 495.1 kHz | 475 to 525 kHz | osc |
 | Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.990 / 0.820 / 1.095 | 0.7 to 1.4 | osc |
-| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 5.29 C (tt, 125 C), 5.51 C (ss_cold, 125 C), -10.35 C (ff_hot, 125 C) | ±4 C | trim_error |
-| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 3.54 C | 4 C | untrimmed |
+| Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 4.74 C (tt, 125 C), 3.88 C (ss_cold, 125 C), -9.60 C (ff_hot, 125 C) | ±4 C | trim_error |
+| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 3.56 C | 4 C | untrimmed |
 | Largest trim step | 27 C, every corner | 0.484% | 0.6% | trim_ladder |
 | Trim range up / down from code 64 | 27 C, worst corner | +31.4% / -25.3% | 25% each | trim_ladder |
 | Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.39% / 0.17% / 0.35% | 0.5% | supply |
@@ -67,7 +67,7 @@ Both plots are drawn by `doc/plots.py` from a sign-off run's logs. They still sh
 
 ## Known limitations
 
-- Readings after trim miss ±4 C at 125 C at ff_hot (-13.3 C) and at tt (5.3 C), and at ff_hot at 27 C, and the comparator's lag takes about 14% of the period, which dilutes the PTAT slope. The conversion carries the lag and charge fitted at tt.
+- Readings after trim miss ±4 C at 125 C at ff_hot (-9.60 C) and at tt (4.74 C), and the comparator's lag takes about 14% of the period, which dilutes the PTAT slope. The trim and the conversion carry the lag and charge fitted at tt, and the ff_hot and ss_cold dies trim to codes 8 and 120 with residues of -0.73 and +0.77 steps.
 - After power-up at ss_cold, -40 C, OUT is not at its rate for about 35 us while the VH rail's setpoint comes up (the first OUT edge after 30 us comes at 34.6 us).
-- The core current ripples 0.12 to 0.85% at the flips on the drawn core, and the dump nodes sit 42 to 84 mV from VC at the flips.
+- The core current ripples 0.12 to 0.46% at the flips on the drawn core, and the dump nodes sit 39 to 81 mV from VC at the flips.
 - ngspice drops res_xhigh_po's temperature coefficient. trim_error and macro_lag restore it in the netlist they simulate; the other benches run without it.

@@ -129,7 +129,7 @@ trim_error first built its deck with the schematic leytherm_core and schmitt aft
 
 The first cut's CI took 53 minutes, and the extracted core makes each whole-circuit transient about 1.7 times slower (155 s against 90 s at tt for 22 us at a 2 ns step). The rate benches now step at 5 ns (0.2% off the 2 ns rate, 2.1 times faster), run only as long as six periods need, trim_error runs its three offset cases side by side and trims once a case, and the flip bench reads six flips instead of ten.
 
-A hosted CI run of the cut with the nine-times sink mirror ended in SIGNOFF FAIL on the macro's spec check after 76 minutes, where the local clean-clone run of the same code had ended OPEN; the part of that log that could be read shows only the verdicts. In the local run trim_ladder's ff_hot run took 42.2 of its 45 minutes and supply's ss_cold run 28 of its default 30, so a time-out on a slightly slower machine is the likely cause, though it was not seen. Both benches now have hang guards of twice their longest local run (90 and 60 minutes).
+A hosted CI run of the cut with the nine-times sink mirror ended in SIGNOFF FAIL on the macro's spec check after 76 minutes, where the local clean-clone run of the same code had ended OPEN; the part of that log that could be read shows only the verdicts. In the local run trim_ladder's ff_hot run took 42.2 of its 45 minutes and supply's ss_cold run 28 of its default 30, so a time-out on a slightly slower machine is the likely cause, though it was not seen. Both benches now have hang guards of twice their longest local run (90 and 60 minutes). In the next clean-clone run supply's ss_cold run took 29.5 minutes.
 
 ## VH setpoint slow after power-up
 
@@ -209,3 +209,11 @@ The drawn core changed with the quad, and its comparator with it: macro_lag at t
 
 
 In the clean-clone CI run of this change, error_after_trim at ss_cold, 125 C read 5.51 C (the core offset -3 sigma case with 0.72 steps of residue; nominal die 2.47 C), where it read -3.01 C before, so the row no longer holds at ss_cold. The crossing lags moved by under 7 ns, while the fitted lag at -40 C moved by 15 ns and the charge by 16 fC. That suggests the fit's split of lag and charge moved most of the curve, but it was not tested, and the fit has not been reworked.
+
+## Trim error on unsteady rates
+
+macro_lag over codes 8, 32, 64, 96 and 120 at tt gives 130.43, 139.20 and 147.62 ns and 219.84, 210.88 and 205.76 fC at -40, 27 and 125 C, within 2 ns and 2 fC of the 32-to-96 fit. The periods bend away from any line in 1/I by up to 0.13%, 0.10% and 0.21%, which two constants cannot follow. The conversion now carries the wider fit, because the trim takes dies to codes 5 to 122 at the corners (trim_error below). With the last CI run's trim ladder rates, the confirmation at tt would read 0.243% with these constants, against 0.252% with the old ones. The trim ladder was not run again for this.
+
+trim_error's numerics were also off. Its rates came from 5 ns steps at the default reltol. At code 64, 27 C they read 0.21% (tt) and 0.34% (ff_hot) above converged runs of the same restored netlist (macro_lag at 1 ns; 5 ns at reltol 1e-5), and trims from code 64 missed their targets by up to 1.12 steps (-1.12 steps for the ff_hot die, 0.72 for one ss_cold case). The commit that made this change gave 0.28% and 0.51%, which compared against the unrestored netlist. At reltol 1e-4 the ff_hot rate still wandered by 0.3% from one 4-period window to the next. That run gave -5.88 C at ff_hot, 27 C, a point that had held. At reltol 1e-5 five windows agree within 0.001%, and agree with 1 ns and 2 ns runs within 0.01%.
+
+trim_error at 5 ns and reltol 1e-5, with the wider fit (signoff sim, nine points), reads -2.37, 1.00 and 4.74 C at tt, -3.48, 1.65 and 3.88 C at ss_cold, and 2.53, -1.96 and -9.60 C at ff_hot, at -40, 27 and 125 C. ss_cold, 125 C holds again. Both changes went in together, and old constants with the new numerics were not run, so the share of each is not known. The ff_hot die still trims to code 8 with a residue of -0.73 steps. The trim knows only the typical lag and charge; why its prediction misses at ff_hot was not tested. The clean-clone CI run of this change gives the same nine figures, and trim_ladder_confirmation reads 0.243% at tt.
