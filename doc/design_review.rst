@@ -183,6 +183,11 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - high
      - Sink mirror w=30 l=12, nine times the area.
      - ``untrimmed`` on the schematic cells, 30 samples: 5.12 C before (``signoff sim``), 3.56 C after (CI run).
+   * - 24
+     - The documents gave ss_cold, 125 C start-up as 0.947%, a four-period average from 30 us, which read as met.
+     - low
+     - They give the core-only start-up there.
+     - ``core_startup``: 2.18% at ss_cold, 125 C. Open.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -36,7 +36,7 @@ Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 co
 
 Two rows need more words than the table holds:
 
-- ptat_startup fails at ss_cold, -40 C, where the core-only start-up is 7.45% off (core_startup_settle, 2.18% at ss_cold, 125 C). The startup bench averages the current over four whole periods from 30 us, which is not the current 20 us after the ramp. At ss_cold it gives no value at -40 C, where four periods from the first OUT edge after 30 us do not fit in the run, and 0.947% at 125 C.
+- ptat_startup fails at ss_cold at -40 and 125 C, where the core-only start-up is 7.45% and 2.18% off. The startup bench averages the current over four whole periods from 30 us, which is not the current 20 us after the ramp. At ss_cold it gives no value at -40 C, where four periods from the first OUT edge after 30 us do not fit in the run.
 - core_loop_stability is not measured on the macro's own PBIAS load. The core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it. On the macro's own load the row fails at ss_cold and at tt, 27 C.
 
 Project rows from the plan and its reviews (worst over the row's temperatures):

@@ -47,7 +47,7 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Largest trim step | 27 C, every corner | 0.484% | 0.6% | trim_ladder |
 | Trim range up / down from code 64 | 27 C, worst corner | +31.4% / -25.3% | 25% each | trim_ladder |
 | Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.39% / 0.17% / 0.35% | 0.5% | supply |
-| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold, -40 C (core-only start-up 7.45%; the startup bench gives no value there); 0.947% at ss_cold, 125 C; 0.04 to 0.26% at tt and ff_hot | 1% | startup, core_startup |
+| Start-up: PTAT current off its final value 20 us after a 10 us ramp | -40 and 125 C | fails at ss_cold, -40 and 125 C (core-only start-up 7.45% and 2.18%); 0.04 to 0.26% at tt and ff_hot | 1% | startup, core_startup |
 | Power from VDD and VREF | tt, 1.8 V, 27 C | 30.4 uW | 36 uW | power |
 | Replica loop phase margin | every corner, VL and VH | 56.96 deg or more | 45 deg | replica_loop |
 | Core loop phase margin | every corner, -40 and 125 C | not measured on the macro's own PBIAS load; the core_loop bench's 39.5 to 53.3 deg are with eight unit copies on PBIAS, about twice that load, and overstate it | | core_loop |
