@@ -188,6 +188,11 @@ The first cut was read as netlists and waveforms and run one bench at one corner
      - low
      - They give the core-only start-up there.
      - ``core_startup``: 2.18% at ss_cold, 125 C. Open.
+   * - 25
+     - Another draw of 30 untrimmed samples read 4.5 C against 4 C.
+     - medium
+     - Project row ``untrimmed_spread_60``, seeds 1 to 60.
+     - ``untrimmed``: 3.76 C. The comparator carries most of it.
 
 Cases of the second review of the plan
 --------------------------------------

@@ -43,6 +43,7 @@ Project rows from the plan and its reviews (worst over the row's temperatures):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
+| untrimmed_spread_60, sigma of 60 samples on the schematic cells, 27 C | 4 C | 3.76 C | | |
 | core_headroom, core_supply, core_amp_error | 50 mV, 0.2%, 50 uV | 94.8 mV, 0.007%, 18.8 uV | 68.2 mV, 0.009%, 20.1 uV | 70.8 mV, 0.006%, 18.5 uV |
 | core_loop_stability, -40 / 125 C | 45 deg | not measured on the macro's own load (see above) | | |
 | core_startup_settle, -40 / 125 C | 1% | 0.25 / 1.12 (open) | 7.45 / 2.18 (open) | 0.52 / 0.05 |
@@ -96,7 +97,7 @@ Wall time of each bench in the clean-clone run of commit b44626d, in minutes: th
 | trim_error (three offset cases side by side) | 9 | 21.0 | 152.7 |
 | trim_ladder (four confirmation transients side by side) | 3 | 42.6 | 125.3 |
 | trim_switch | 3 | 0.2 | 0.5 |
-| untrimmed | 30 | 5.8 | 135.6 |
+| untrimmed | 60 | 5.8 | 135.6 |
 | core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 6.8 for the whole check |
 
 macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 15 minutes at its 1 ns steps, with each temperature's five codes in ngspice sessions side by side).

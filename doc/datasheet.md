@@ -43,7 +43,7 @@ Source of every figure: the clean-clone CI run of this cut (`signoff run` of bot
 | Output rate | tt, 1.8 V, 27 C, code 64 | 495.1 kHz | 475 to 525 kHz | osc |
 | Rate over 500 kHz x T/300.15 K | tt / ss_cold / ff_hot | 0.990 / 0.820 / 1.095 | 0.7 to 1.4 | osc |
 | Error after one trim at 27 C | worst of -40, 27, 125 C, core offset ±3 sigma and ±0.45 step of residue | 4.74 C (tt, 125 C), 3.88 C (ss_cold, 125 C), -9.60 C (ff_hot, 125 C) | ±4 C | trim_error |
-| Untrimmed reading sigma | tt, 27 C, code 64, 30 mismatch samples on the schematic cells | 3.56 C | 4 C | untrimmed |
+| Untrimmed reading sigma | tt, 27 C, code 64, mismatch samples on the schematic cells | 3.56 C over 30 samples, 3.76 C over 60 | 4 C | untrimmed |
 | Largest trim step | 27 C, every corner | 0.484% | 0.6% | trim_ladder |
 | Trim range up / down from code 64 | 27 C, worst corner | +31.4% / -25.3% | 25% each | trim_ladder |
 | Rate change over VDD 1.62 to 1.98 V | tt / ss_cold / ff_hot, 27 C, 1 ns steps at reltol 1e-4 | 0.39% / 0.17% / 0.35% | 0.5% | supply |

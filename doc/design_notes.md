@@ -217,3 +217,26 @@ macro_lag over codes 8, 32, 64, 96 and 120 at tt gives 130.43, 139.20 and 147.62
 trim_error's numerics were also off. Its rates came from 5 ns steps at the default reltol. At code 64, 27 C they read 0.21% (tt) and 0.34% (ff_hot) above converged runs of the same restored netlist (macro_lag at 1 ns; 5 ns at reltol 1e-5), and trims from code 64 missed their targets by up to 1.12 steps (-1.12 steps for the ff_hot die, 0.72 for one ss_cold case). The commit that made this change gave 0.28% and 0.51%, which compared against the unrestored netlist. At reltol 1e-4 the ff_hot rate still wandered by 0.3% from one 4-period window to the next. That run gave -5.88 C at ff_hot, 27 C, a point that had held. At reltol 1e-5 five windows agree within 0.001%, and agree with 1 ns and 2 ns runs within 0.01%.
 
 trim_error at 5 ns and reltol 1e-5, with the wider fit (signoff sim, nine points), reads -2.37, 1.00 and 4.74 C at tt, -3.48, 1.65 and 3.88 C at ss_cold, and 2.53, -1.96 and -9.60 C at ff_hot, at -40, 27 and 125 C. ss_cold, 125 C holds again. Both changes went in together, and old constants with the new numerics were not run, so the share of each is not known. The ff_hot die still trims to code 8 with a residue of -0.73 steps. The trim knows only the typical lag and charge; why its prediction misses at ff_hot was not tested. The clean-clone CI run of this change gives the same nine figures, and trim_ladder_confirmation reads 0.243% at tt.
+
+## Untrimmed spread over 60 samples
+
+The specification's untrimmed row reads one draw of 30 samples (seeds 1 to 30), and a sigma over 30 samples carries about 13% of standard error. A draw of 30 from other seeds read 4.5 C against the limit of 4 C, so the project row untrimmed_spread_60 reads the same bench over seeds 1 to 60. On this circuit it gives 3.76 C (rate sigma 0.90%), from 3.56 C on seeds 1 to 30 and 3.96 C on seeds 31 to 60 (`signoff sim` of the untrimmed bench at tt, 60 samples). The row holds, with little room.
+
+To find where the spread lives, we switched off the mismatch of one group of cells at a time with mult=1e6 on their devices, which scales only the mismatch term and leaves every other draw alone, and ran the untrimmed deck again on the same seeds (scratch runs at tt, not committed). The table gives the RMS change of each sample's rate.
+
+| Mismatch switched off | Samples | RMS change of rate | Rate sigma of those samples, before and after |
+|---|---|---|---|
+| Comparator: threshold_low, threshold_high, comparator_bias, sr_latch | 30 (seeds 1 to 30) | 0.76% | 0.85% and 0.50% |
+| ptat_core and trim_resistor: transistors, pnps and res_xhigh_po | 23 | 0.33% | 0.82% and 0.79% |
+| steering, integrator and divider | 30 (seeds 1 to 30) | 0.36% | 0.85% and 0.81% |
+
+The comparator carries most of the spread, as its open offset rows suggest, and the core and the steering each move a sample by less than half as much. With the comparator's mismatch off the mean rate also falls by 0.35%. Over 23 to 30 samples each share is known to about 15%.
+
+We first tried the core, because it is not drawn. An operating-point probe of the core alone (core_op's deck at code 64, a unit copy without mismatch on PBIAS, 30 samples) gives 0.79% of copy current sigma. Switching groups off there gives shares of 0.40% for the two branch units, 0.39% for the amplifier pair, 0.35% for the resistor, 0.29% for the amplifier loads and 0.15% for the pnps. Most of the resistor's share is the res_generic_po string, which has a mismatch term (12% um) in the kit's combined models that signoff loads. The whole macro moves its rate by 0.92% for 1% of core current (the fixed section's res_xhigh_po shortened by 1% of the nominal R took the nominal schematic rate from 562.31 to 567.42 kHz). So the probe predicts about 0.7% of rate from the core, against the 0.33% that the macro shows. We did not find why the two differ.
+
+Two core changes were run on the probe and not adopted:
+
+- Both branches and both amplifier loads at four units' area, as four w=12 nf=2 l=20 in series with each finger at the unit's width: 0.66% of copy current sigma over 5 samples. core_amp_error read 73.5 uV at tt, 125 C against 50 uV, and the nominal copy current rose 2.1%, because the branches no longer match the two-device copies.
+- The fixed section's res_xhigh_po at w=4 instead of w=1: the resistor's share went from 0.35% to 0.30% (17 samples), because the res_generic_po string carries most of it.
+
+With the core at about a third of the macro's spread, neither could take the row down by more than a few percent, so the circuit stays as it was. A real gain needs a comparator with less offset. The three resizing attempts in VL threshold (threshold_low) and VH threshold (threshold_high), Offset margin, each failed a lag or charge row.
