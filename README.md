@@ -17,7 +17,7 @@ The analog blocks are transistors and kit devices, the core that holds the compa
 
 ## Results
 
-Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit b44626d (later commits change documents and comments only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
+Figures from a clean-clone `.ci/run` (`signoff run` of both configurations, 8 cores) of commit 4bd71fa (later commits change documents only). Every whole-circuit row runs on the extracted layout of leytherm_core; the comparator rows run on the schematic threshold cells. Rows that miss stand in `signoff/pending` with their reasons.
 
 | Row (specification) | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -76,29 +76,29 @@ The project needs `signoff`, the sign-off tool installed on this machine, with n
 
 `.ci/run` installs the Debian packages it needs when they are missing and calls `make test`. Scratch runs of one bench at one corner use `signoff sim signoff/leytherm.toml BENCH --corner tt`.
 
-Wall time of each bench in the clean-clone run of commit b44626d, in minutes: the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply, trim_ladder, trim_error and macro_lag each run several ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 82.1 minutes on 8 cores (the macro's spec check 81.6 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench, the untrimmed bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, trim_error at 5 ns steps and reltol 1e-5, and trim_ladder, the last to finish, took 42.6 minutes. trim_ladder and supply have hang guards of 90 and 60 minutes, twice their longest run.
+Wall time of each bench in the clean-clone run of commit 4bd71fa, in minutes: the longest single run and the sum over its runs, from the run folders' file times. Up to eight runs and both configurations share the machine, and supply, trim_ladder, trim_error and macro_lag each run several ngspice processes at once, so a run alone is faster. The whole `.ci/run` took 79.9 minutes on 8 cores (the macro's spec check 79.4 minutes, the drawn core's checks alongside it), over the 30-minute aim, which stays on the pending list. The supply bench, the untrimmed bench and the trim ladder's confirmation transients run at 1 ns steps and reltol 1e-4, and trim_error at 5 ns steps and reltol 1e-5. trim_ladder took 35.3 minutes, and the block benches that the scheduler left to the end finished last. trim_ladder and supply have hang guards of 90 and 60 minutes.
 
 | Bench | Runs | Longest | Sum |
 |---|---|---|---|
-| comparator | 12 | 1.1 | 7.8 |
+| comparator | 12 | 0.9 | 6.2 |
 | comparator_offset | 13 | 0.1 | 0.8 |
-| core_loop | 6 | 1.0 | 3.8 |
-| core_op | 12 | 1.0 | 7.2 |
-| core_startup | 6 | 4.7 | 23.7 |
-| flip | 6 | 3.2 | 15.3 |
-| kick (at each corner's own temperature) | 3 | 3.4 | 9.8 |
-| latch | 9 | 0.6 | 4.5 |
-| osc | 3 | 2.8 | 7.8 |
-| power | 1 | 3.7 | 3.7 |
+| core_loop | 6 | 0.5 | 2.1 |
+| core_op | 12 | 0.4 | 2.7 |
+| core_startup | 6 | 2.1 | 10.6 |
+| flip | 6 | 2.8 | 14.7 |
+| kick (at each corner's own temperature) | 3 | 3.5 | 9.7 |
+| latch | 9 | 0.5 | 3.7 |
+| osc | 3 | 2.9 | 7.6 |
+| power | 1 | 3.4 | 3.4 |
 | replica_loop | 3 | 0.1 | 0.2 |
-| resistor | 3 | 0.8 | 2.2 |
-| startup | 6 | 14.6 | 64.2 |
-| supply (27 C, three supplies side by side) | 3 | 29.5 | 75.6 |
-| trim_error (three offset cases side by side) | 9 | 21.0 | 152.7 |
-| trim_ladder (four confirmation transients side by side) | 3 | 42.6 | 125.3 |
-| trim_switch | 3 | 0.2 | 0.5 |
-| untrimmed | 60 | 5.8 | 135.6 |
-| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 6.8 for the whole check |
+| resistor | 3 | 0.5 | 1.5 |
+| startup | 6 | 11.5 | 52.4 |
+| supply (27 C, three supplies side by side) | 3 | 24.7 | 63.8 |
+| trim_error (three offset cases side by side) | 9 | 17.8 | 128.4 |
+| trim_ladder (four confirmation transients side by side) | 3 | 35.3 | 103.1 |
+| trim_switch | 3 | 0.1 | 0.2 |
+| untrimmed | 60 | 7.1 | 214.2 |
+| core_supply (drawn core, with DRC, LVS and extraction under half a minute) | 3 | | 5.6 for the whole check |
 
 macro_lag, which gives the conversion its lag and charge, has no row and is run by hand: `signoff sim signoff/leytherm.toml macro_lag --corner tt --at temp=-40,27,125 -j 3` (about 15 minutes at its 1 ns steps, with each temperature's five codes in ngspice sessions side by side).
 
