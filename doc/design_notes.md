@@ -232,11 +232,11 @@ To find where the spread lives, we switched off the mismatch of one group of cel
 
 The comparator carries most of the spread, as its open offset rows suggest, and the core and the steering each move a sample by less than half as much. With the comparator's mismatch off the mean rate also falls by 0.35%. Over 23 to 30 samples each share is known to about 15%.
 
-We first tried the core, because it is not drawn. An operating-point probe of the core alone (core_op's deck at code 64, a unit copy without mismatch on PBIAS, 30 samples) gives 0.79% of copy current sigma. Switching groups off there gives shares of 0.40% for the two branch units, 0.39% for the amplifier pair, 0.35% for the resistor, 0.29% for the amplifier loads and 0.15% for the pnps. Most of the resistor's share is the res_generic_po string, which has a mismatch term (12% um) in the kit's combined models that signoff loads. The whole macro moves its rate by 0.92% for 1% of core current (the fixed section's res_xhigh_po shortened by 1% of the nominal R took the nominal schematic rate from 562.31 to 567.42 kHz). So the probe predicts about 0.7% of rate from the core, against the 0.33% that the macro shows. We did not find why the two differ.
+We first tried the core, because it is not drawn. An operating-point probe of the core alone (core_op's deck at code 64, a unit copy without mismatch on PBIAS, 30 samples) gives 0.79% of copy current sigma. Switching groups off there gives shares of 0.40% for the two branch units, 0.39% for the amplifier pair, 0.35% for the resistor, 0.29% for the amplifier loads and 0.15% for the pnps. Most of the resistor's share is the res_generic_po string, which has a mismatch term (12% um) in the kit's combined models that signoff loads. The whole macro moves its rate by 0.92% for 1% of core current (the fixed section's res_xhigh_po shortened by 1% of the nominal R took the nominal schematic rate from 562.31 to 567.42 kHz). Without the res_generic_po string the probe's groups predict about 0.65% of rate from the core, against the 0.33% that the macro shows with the same devices switched off. We did not find why the two differ.
 
 Two core changes were run on the probe and not adopted:
 
-- Both branches and both amplifier loads at four units' area, as four w=12 nf=2 l=20 in series with each finger at the unit's width: 0.66% of copy current sigma over 5 samples. core_amp_error read 73.5 uV at tt, 125 C against 50 uV, and the nominal copy current rose 2.1%, because the branches no longer match the two-device copies.
+- Both branches and both amplifier loads at four units' area, as four w=12 nf=2 l=20 in series with each finger at the unit's width: 0.66% of copy current sigma over 5 samples. core_amp_error read 73.5 uV at tt, 125 C against 50 uV, and the mean copy current of those samples was 2.1% higher, probably because a stack of four no longer matches the two-device copies and the bias unit. That was not isolated.
 - The fixed section's res_xhigh_po at w=4 instead of w=1: the resistor's share went from 0.35% to 0.30% (17 samples), because the res_generic_po string carries most of it.
 
 With the core at about a third of the macro's spread, neither could take the row down by more than a few percent, so the circuit stays as it was. A real gain needs a comparator with less offset. The three resizing attempts in VL threshold (threshold_low) and VH threshold (threshold_high), Offset margin, each failed a lag or charge row.
